@@ -1,0 +1,60 @@
+# ==============================================================================
+#  Makefile   build, test and sign-off of witrail
+# ==============================================================================
+
+SHELL  := /bin/bash
+PYTHON ?= python3
+VENV   := build/venv
+PY     := $(VENV)/bin/python
+GDS    := build/gds
+
+export PDK_ROOT ?= /opt/pdk
+export PDK      := ihp-sg13g2
+export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+.PHONY: wake_drv layouts netlists check test signoff venv clean
+
+# ------------------------------------------------------------------------------
+#  Main job
+# ------------------------------------------------------------------------------
+
+wake_drv: layouts netlists
+
+layouts: $(GDS)/sample_nmos.gds $(GDS)/wake_ls.gds
+
+$(GDS)/sample_nmos.gds: layout/primitives.py $(wildcard witrail/*.py) | $(VENV)
+	$(PY) layout/primitives.py -o $(GDS)
+
+$(GDS)/wake_ls.gds: layout/wake_ls.py $(wildcard witrail/*.py) | $(VENV)
+	$(PY) layout/wake_ls.py -o $@
+
+include make/netlist.mk
+-include make/sizing.mk
+
+# ------------------------------------------------------------------------------
+#  Environment
+# ------------------------------------------------------------------------------
+
+venv: $(VENV)
+
+$(VENV): pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet -e '.[test]'
+	touch $(VENV)
+
+# ------------------------------------------------------------------------------
+#  Tests and sign-off
+# ------------------------------------------------------------------------------
+
+check: test signoff
+
+test: wake_drv
+	$(PY) -m pytest -q tests
+
+signoff: wake_drv
+	signoff run signoff/primitives.toml
+	signoff run signoff/wake_drv.toml
+
+clean:
+	rm -rf build/gds build/netlist build/signoff

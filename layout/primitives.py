@@ -1,0 +1,70 @@
+# ==============================================================================
+#  primitives.py   sample layouts of the witrail primitives
+# ==============================================================================
+
+import argparse
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from witrail import tech as technology
+from witrail.devices import Mos
+from witrail.rings import GuardRing, around
+from witrail.routing import label, strap
+
+
+# ------------------------------------------------------------------------------
+#  Samples
+# ------------------------------------------------------------------------------
+
+def mos_sample(tech, layout, name, dev, w, l, nf):
+    """One strapped device with its ring(s); ports D G S and the ties."""
+    top = layout.create_cell(name)
+    mos = Mos(tech, dev, w, l, nf)
+    mos.draw(layout)
+    pins = strap(top, tech, mos, 0, 0)
+    label(top, tech, 1, "G", pins["G"])
+    label(top, tech, 1, "S", pins["S"])
+    label(top, tech, 2, "D", pins["D"])
+
+    if mos.kind == "p":
+        well = around(tech, layout, top, "ntap")
+        well.draw(top)
+        label(top, tech, 1, "B", band(tech, well))
+    ring = around(tech, layout, top, "ptap")
+    ring.draw(top)
+    label(top, tech, 1, "VSS" if mos.kind == "p" else "B", band(tech, ring))
+    return top
+
+
+def band(tech, ring):
+    """A Metal1 box on the ring's bottom side, for the port label."""
+    outer, inner = ring.outer, ring.inner
+    return db.Box(inner.left, outer.bottom, inner.right, inner.bottom)
+
+
+SAMPLES = {
+    "sample_nmos": ("sg13_lv_nmos", 2.0, 0.13, 4),
+    "sample_pmos": ("sg13_lv_pmos", 3.0, 0.13, 3),
+}
+
+
+def build(out_dir):
+    tech = technology.load()
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    for name, (dev, w, l, nf) in SAMPLES.items():
+        layout = db.Layout()
+        layout.dbu = tech.dbu
+        top = mos_sample(tech, layout, name, dev, w, l, nf)
+        layout.write(str(out_dir / f"{name}.gds"))
+        print(f"{name}: {top.bbox().width() * tech.dbu:.2f} x {top.bbox().height() * tech.dbu:.2f} um")
+
+
+if __name__ == "__main__":
+    parser = argparse.ArgumentParser(description="Draw the primitive samples.")
+    parser.add_argument("-o", "--out", default="build/gds", help="output folder")
+    build(parser.parse_args().out)

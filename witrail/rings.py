@@ -1,0 +1,146 @@
+# ==============================================================================
+#  rings.py   ptap and ntap guard rings
+# ==============================================================================
+
+from dataclasses import dataclass
+
+import klayout.db as db
+
+from .routing import cut_fill, rect
+from .tech import TechError
+
+KINDS = ("ptap", "ntap")
+
+
+class RingError(TechError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+#  Clearance from the enclosed layout
+# ------------------------------------------------------------------------------
+
+def layer_box(layout, cell, tech, name):
+    index = layout.find_layer(*tech.layer(name))
+    if index is None:
+        return db.Box()
+    return db.Region(cell.begin_shapes_rec(index)).bbox()
+
+
+def gate_box(layout, cell, tech, implant):
+    """Bounding box of the gates (GatPoly over Activ) of one device type."""
+    activ, poly, psd = (layout.find_layer(*tech.layer(name)) for name in ("Activ", "GatPoly", "pSD"))
+    if activ is None or poly is None:
+        return db.Box()
+    gates = db.Region(cell.begin_shapes_rec(activ)) & db.Region(cell.begin_shapes_rec(poly))
+    if psd is not None:
+        selected = db.Region(cell.begin_shapes_rec(psd))
+        gates = gates & selected if implant == "p" else gates - selected
+    elif implant == "p":
+        return db.Box()
+    return gates.bbox()
+
+
+def inner_edge(tech, layout, cell, kind):
+    """Smallest box for the ring's inner Activ edge around the cell's layers."""
+    unit = lambda key: tech.units(tech.rule(key))
+    needs = [
+        (layer_box(layout, cell, tech, "Activ"), unit("Act_b")),
+        (layer_box(layout, cell, tech, "GatPoly"), unit("Gat_d")),
+        (layer_box(layout, cell, tech, "Metal1"), unit("M1_b")),
+        (layer_box(layout, cell, tech, "Cont"), unit("Cnt_b")),
+    ]
+    if kind == "ptap":
+        needs += [
+            (layer_box(layout, cell, tech, "NWell"), unit("NW_f")),
+            (layer_box(layout, cell, tech, "Activ"), unit("pSD_c1") + unit("pSD_d")),
+            (gate_box(layout, cell, tech, "n"), unit("pSD_c1") + unit("pSD_j")),
+        ]
+    else:
+        needs += [(layer_box(layout, cell, tech, "pSD"), unit("pSD_d1"))]
+
+    inner = db.Box()
+    for box, space in needs:
+        if not box.empty():
+            inner += box.enlarged(space, space)
+    if inner.empty():
+        raise RingError(f"{cell.name}: nothing to enclose")
+    grid = tech.units(tech.grid)
+    return db.Box(
+        (inner.left // grid) * grid, (inner.bottom // grid) * grid,
+        -(-inner.right // grid) * grid, -(-inner.top // grid) * grid)
+
+
+# ------------------------------------------------------------------------------
+#  GuardRing
+# ------------------------------------------------------------------------------
+
+@dataclass
+class GuardRing:
+    """Closed, contacted tap ring whose Activ starts at the inner box (dbu)."""
+
+    tech: object
+    kind: str
+    inner: db.Box
+
+    def __post_init__(self):
+        if self.kind not in KINDS:
+            raise RingError(f"unknown ring kind '{self.kind}' (known: {', '.join(KINDS)})")
+        if self.inner.empty():
+            raise RingError("a ring needs a non-empty inner box")
+
+    @property
+    def width(self):
+        return self.tech.units(self.tech.rule("Cnt_a") + 2 * self.tech.rule("Cnt_c"))
+
+    @property
+    def outer(self):
+        return self.inner.enlarged(self.width, self.width)
+
+    @property
+    def extent(self):
+        """Outer edge of everything the ring draws, implants and well included."""
+        tech = self.tech
+        over = tech.rule("pSD_c1") if self.kind == "ptap" else tech.rule("NW_e")
+        return self.outer.enlarged(tech.units(over), tech.units(over))
+
+    def draw(self, cell):
+        tech = self.tech
+        inner, outer = self.inner, self.outer
+        band = db.Region(outer) - db.Region(inner)
+        over = tech.units(tech.rule("Cnt_c"))
+        space = tech.units(tech.rule("Cnt_b"))
+
+        # diffusion and metal
+        for name in ("Activ", "Metal1"):
+            cell.shapes(cell.layout().layer(*tech.layer(name))).insert(band)
+
+        # contacts, rows first and columns between them
+        rows = [
+            db.Box(outer.left, inner.top, outer.right, outer.top),
+            db.Box(outer.left, outer.bottom, outer.right, inner.bottom),
+        ]
+        for side in rows:
+            cut_fill(cell, tech, "Cont", side.enlarged(-over, -over), "Cnt_a", "Cnt_b")
+        gap = space - over
+        columns = [
+            db.Box(outer.left + over, inner.bottom + gap, inner.left - over, inner.top - gap),
+            db.Box(inner.right + over, inner.bottom + gap, outer.right - over, inner.top - gap),
+        ]
+        for side in columns:
+            if side.height() >= tech.units(tech.rule("Cnt_a")):
+                cut_fill(cell, tech, "Cont", side, "Cnt_a", "Cnt_b")
+
+        # implant or well
+        if self.kind == "ptap":
+            grow = tech.units(tech.rule("pSD_c1"))
+            implant = db.Region(outer.enlarged(grow, grow)) - db.Region(inner.enlarged(-grow, -grow))
+            cell.shapes(cell.layout().layer(*tech.layer("pSD"))).insert(implant)
+        else:
+            rect(cell, tech, "NWell", self.extent)
+        return self.extent
+
+
+def around(tech, layout, cell, kind):
+    """Ring of the given kind at the rule clearance around a cell's content."""
+    return GuardRing(tech, kind, inner_edge(tech, layout, cell, kind))

@@ -1,0 +1,56 @@
+# witrail
+
+witrail is a Python library of layout primitives for the IHP SG13G2 process,
+drawn with klayout.db from the kit's own layer and rule files, and the gated
+wake driver `wake_drv` built from them. The driver carries a 2 ns gating pulse
+from an always-on VDDL domain (0.7 to 1.2 V) into the 1.2 V domain through a
+current-mirror level shifter, and drives the 500 fF gate of an LNA switch
+through a tapered inverter chain.
+
+## 1 Commands
+
+Two commands do all set-up on a fresh machine, from the project's root.
+
+| Command        | Does |
+|----------------|------|
+| `make wake_drv` | creates the Python environment in build/venv, draws every layout into build/gds and netlists every schematic into build/netlist |
+| `make check`    | runs the main job, the project's tests (pytest) and then `make signoff` |
+
+CI runs `bash .ci/run`, which installs what is missing and calls `make check`.
+
+## 2 Tools
+
+The project needs the following tools on the machine.
+
+| Tool | Used for |
+|------|----------|
+| `signoff` | the project's sign-off: the kit's DRC, LVS, extraction and the specification table |
+| KLayout (klayout.db, `klayout -zz`) | drawing, and the XOR against the kit's PCells |
+| xschem | schematics and netlists |
+| ngspice | simulation with the kit's models |
+| Magic and Netgen | extraction and LVS inside `signoff` |
+
+The kit is read from `$PDK_ROOT/ihp-sg13g2`. Only a last line of `SIGNOFF PASS`
+from `signoff run` is signed off. A last line of `SIGNOFF OPEN` means that
+every failing item stands in `signoff/pending`, which CI prints.
+
+## 3 Drawing a primitive
+
+    python -m witrail mos --dev sg13_lv_nmos --w 2.0 --l 0.13 --nf 4 -o build/n4.gds
+
+The device cell holds the kit's device layers, the source and drain contacts
+and one Metal1 strip per diffusion. Gate contacts and straps are drawn by the
+cell that places the device, so the device cell stays comparable with the
+SG13_dev PCell of the same w, l and ng.
+
+## 4 Layout
+
+| Folder | Contents |
+|--------|----------|
+| witrail/  | the layout library and its command line |
+| layout/   | the cell generators |
+| xschem/   | schematics, symbols and sample netlists |
+| benches/  | ngspice decks and their scripts |
+| signoff/  | sign-off configurations, locked limits and the pending list |
+| doc/      | design notes and the design review table |
+| tests/    | pytest suites, tests/cases (own inputs), tests/fixtures, tests/faults |
