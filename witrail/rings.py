@@ -41,8 +41,11 @@ def gate_box(layout, cell, tech, implant):
     return gates.bbox()
 
 
-def inner_edge(tech, layout, cell, kind):
-    """Smallest box for the ring's inner Activ edge around the cell's layers."""
+def inner_edge(tech, layout, cell, kind, margin=0):
+    """Smallest box for the ring's inner Activ edge around the cell's layers.
+
+    margin (dbu) keeps extra room inside the ring for wiring added later.
+    """
     unit = lambda key: tech.units(tech.rule(key))
     needs = [
         (layer_box(layout, cell, tech, "Activ"), unit("Act_b")),
@@ -65,6 +68,7 @@ def inner_edge(tech, layout, cell, kind):
             inner += box.enlarged(space, space)
     if inner.empty():
         raise RingError(f"{cell.name}: nothing to enclose")
+    inner = inner.enlarged(margin, margin)
     grid = tech.units(tech.grid)
     return db.Box(
         (inner.left // grid) * grid, (inner.bottom // grid) * grid,
@@ -141,6 +145,6 @@ class GuardRing:
         return self.extent
 
 
-def around(tech, layout, cell, kind):
+def around(tech, layout, cell, kind, margin=0):
     """Ring of the given kind at the rule clearance around a cell's content."""
-    return GuardRing(tech, kind, inner_edge(tech, layout, cell, kind))
+    return GuardRing(tech, kind, inner_edge(tech, layout, cell, kind, margin))

@@ -136,6 +136,7 @@ def wire(cell, tech, name, points, width=None):
 def label(cell, tech, level, text, box):
     """Pin shape and port text on Metal(level), at the centre of box."""
     name = f"Metal{level}"
+    rect(cell, tech, name, box)
     rect(cell, tech, name, box, "pin")
     layer = layer_index(cell, tech, name, "text")
     centre = box.center()
@@ -146,19 +147,18 @@ def label(cell, tech, level, text, box):
 #  Device straps
 # ------------------------------------------------------------------------------
 
-def strap(cell, tech, mos, x, y):
-    """Place a drawn Mos at (x, y) and tie its fingers together.
+def strap(layout, tech, mos, name=None):
+    """Cell holding a drawn Mos with its fingers tied together.
 
     The gates join in a poly bar above the channel, the sources run down to
     a Metal1 bus below it, and each drain takes a Via1 to a Metal2 bus across
-    the middle of the channel. Returns the terminal boxes in cell units.
+    the middle of the channel. Returns the cell and its terminal boxes.
     """
     unit = lambda key: tech.units(tech.rule(key))
-    cell.insert(db.CellInstArray(mos.cell.cell_index(), db.Trans(x, y)))
-    moved = lambda box: box.moved(x, y)
-    gates = [moved(box) for box in mos.gates]
-    strips = [moved(box) for box in mos.strips]
-    activ = db.Region(mos.cell.begin_shapes_rec(cell.layout().layer(*tech.layer("Activ")))).bbox().moved(x, y)
+    cell = layout.create_cell(name or f"{mos.name}_strap")
+    cell.insert(db.CellInstArray(mos.cell.cell_index(), db.Trans()))
+    gates, strips = mos.gates, mos.strips
+    activ = db.Region(mos.cell.begin_shapes_rec(layout.layer(*tech.layer("Activ")))).bbox()
 
     # gate bar, taller than one contact so that the Metal1 over it keeps
     # the Metal1 space to the strips and still lands a Via1
@@ -192,10 +192,92 @@ def strap(cell, tech, mos, x, y):
 
     # drain bus on Metal2
     middle = (activ.bottom + activ.top) // 2
-    drains = strips[1::2]
-    pads = [via(cell, tech, 1, box.center().x, middle) for box in drains]
+    pads = [via(cell, tech, 1, box.center().x, middle) for box in strips[1::2]]
     upper = db.Box()
     for _, box in pads:
         upper += box
-    drain = rect(cell, tech, "Metal2", db.Box(upper.left, upper.bottom, upper.right, upper.top))
-    return {"G": gate, "S": source, "D": drain, "activ": activ}
+    drain = rect(cell, tech, "Metal2", upper)
+    return cell, {"G": gate, "S": source, "D": drain, "activ": activ}
+
+
+def stack(cell, tech, x, y, low, high):
+    """Vias from Metal(low) up to Metal(high), centred at x, y."""
+    pads = {}
+    for level in range(low, high):
+        lower, upper = via(cell, tech, level, x, y)
+        pads.setdefault(level, lower)
+        pads[level + 1] = upper
+    return pads
+
+
+# ------------------------------------------------------------------------------
+#  Routing channel
+# ------------------------------------------------------------------------------
+
+class Channel:
+    """Horizontal Metal4 tracks, one per net, fed by vertical risers.
+
+    Risers that come up from below run on Metal3 and risers that come down
+    from above run on Metal5, so the two rows never cross. Risers of
+    different nets on one layer whose spans overlap in y keep one pitch
+    apart in x.
+    """
+
+    def __init__(self, cell, tech, bottom, nets, pitch=0.6):
+        self.cell = cell
+        self.tech = tech
+        self.pitch = tech.units(pitch)
+        self.tracks = {net: bottom + (index + 1) * self.pitch for index, net in enumerate(nets)}
+        self.top = bottom + (len(nets) + 1) * self.pitch
+        self.risers = []
+
+    def level(self, net, y):
+        return 5 if y > self.tracks[net] else 3
+
+    def free(self, net, x, y):
+        low, high = sorted((y, self.tracks[net]))
+        level = self.level(net, y)
+        for other, other_x, other_low, other_high, other_level in self.risers:
+            if other == net or other_level != level:
+                continue
+            overlap = low <= other_high + self.pitch and other_low <= high + self.pitch
+            if overlap and abs(other_x - x) < self.pitch:
+                return False
+        return True
+
+    def pick(self, net, left, right, y):
+        """First free riser x between left and right (dbu), on the grid."""
+        if net not in self.tracks:
+            raise RoutingError(f"{self.cell.name}: net {net} has no track")
+        grid = self.tech.units(self.tech.grid) * 10
+        start = -(-left // grid) * grid
+        for x in range(start, right + 1, grid):
+            if self.free(net, x, y):
+                return x
+        raise RoutingError(f"{self.cell.name}: no free riser for {net} between {left} and {right}")
+
+    def riser(self, net, x, y):
+        """Metal3 or Metal5 from (x, y) to the track; the terminal's stack is the caller's."""
+        if net not in self.tracks:
+            raise RoutingError(f"{self.cell.name}: net {net} has no track")
+        if not self.free(net, x, y):
+            raise RoutingError(f"{self.cell.name}: riser of {net} at x = {x} collides")
+        track = self.tracks[net]
+        level = self.level(net, y)
+        wire(self.cell, self.tech, f"Metal{level}", [(x, y), (x, track)])
+        stack(self.cell, self.tech, x, track, min(level, 4), max(level, 4))
+        low, high = sorted((y, track))
+        self.risers.append((net, x, low, high, level))
+        return level
+
+    def finish(self):
+        width = self.tech.units(self.tech.rule("Mn_a")) + self.tech.units(0.1)
+        ends = {}
+        for net, x, *_ in self.risers:
+            ends.setdefault(net, []).append(x)
+        for net, xs in ends.items():
+            if len(xs) < 2:
+                raise RoutingError(f"{self.cell.name}: net {net} has a single riser")
+            track = self.tracks[net]
+            wire(self.cell, self.tech, "Metal4", [(min(xs), track), (max(xs), track)], width)
+        return ends
