@@ -1,0 +1,73 @@
+..  ============================================================================
+..  design_review.rst   findings of the plan's design review
+..  ============================================================================
+
+=============================
+wake_drv design review record
+=============================
+
+1 Findings
+==========
+
+The plan was reviewed before any design work, against the statement of work
+and the locked limits only. Each finding below was shown with a failing case,
+and the plan carries its fix. The last column names the test or run that
+covers the finding. Where that test does not exist yet, it names the row of
+``signoff/pending`` that stands for it.
+
+The findings are listed in the following table.
+
++-----+--------------------------------------------+----------+--------------------------------------------+--------------------------------------------+
+| No. | Failing case                               | Severity | Fix, or reason for none                    | Covered by                                 |
++=====+============================================+==========+============================================+============================================+
+| R1  | Shifter pull-down halved at ss, VDDL 0.7 V,| high     | One fault entry with fails =               | pending ``witrail:fault:halved_pulldown``; |
+|     | VDDH 1.32 V. The delay row has about 2 ns  |          | "spec:conversion". The current ratio r is  | r in the candidate comparison, pending     |
+|     | of slack, and halving moves the delay past |          | recorded at sf_cold and ss for the nominal | ``witrail:design:level_shifter``           |
+|     | 3 ns only for r within a few percent above |          | and halved pull-down. If r stays at 2 or   |                                            |
+|     | 2. Below 2 only conversion fails.          |          | more, the miss is listed with r and the    |                                            |
+|     |                                            |          | design is not weakened.                    |                                            |
++-----+--------------------------------------------+----------+--------------------------------------------+--------------------------------------------+
+| R2  | A run in which OUT never falls. The        | high     | converted comes from .meas MAX and MIN     | pending ``wake_drv:spec:conversion`` and   |
+|     | falling-edge measure fails and voids the   |          | over fixed windows, the crossings are in   | ``wake_drv:spec:delay_agree`` (pulse bench |
+|     | run, so a real non-conversion reads as a   |          | may_fail, and delay, width and agreement   | and the post script's own tests)           |
+|     | crash.                                     |          | are printed only when both edges exist.    |                                            |
++-----+--------------------------------------------+----------+--------------------------------------------+--------------------------------------------+
+| R3  | CI on two cores. At 6 core-seconds per     | high     | CI is budgeted at 48 minutes. One          | CI wall time printed by ``.ci/run``;       |
+|     | extracted run, the 448 bench runs push CI  |          | extracted run is timed on one core when it | pending ``wake_drv:pex`` for the timed     |
+|     | past 60 minutes.                           |          | exists. The pulse transient is short and   | extracted run                              |
+|     |                                            |          | saves only the vectors it needs.           |                                            |
++-----+--------------------------------------------+----------+--------------------------------------------+--------------------------------------------+
+| R4  | idle_hot at ff, 85 C, 1.32 V, IN low, with | high     | The 4.5 taper is dropped. The final stage  | pending ``wake_drv:spec:idle_hot`` and     |
+|     | the 4.5 taper: about 402 nA with the       |          | is sized against a budget of 290 nA for    | ``witrail:design:driver``                  |
+|     | shifter's (1 + k) leakage.                 |          | the chain, 25 nA for the shifter and 5 nA  |                                            |
+|     |                                            |          | for the VDDL inverter.                     |                                            |
++-----+--------------------------------------------+----------+--------------------------------------------+--------------------------------------------+
+| R5  | energy at tt and VDDH 1.32 V. Scaled from  | medium   | Energy is judged at 1.32 V, the driver's   | pending ``wake_drv:spec:energy`` and       |
+|     | 1.2 V with wiring, a 70 um final PMOS      |          | own share is held at 0.57 pJ and the final | ``witrail:design:driver``                  |
+|     | leaves under 20 % margin.                  |          | PMOS is capped near 64 um.                 |                                            |
++-----+--------------------------------------------+----------+--------------------------------------------+--------------------------------------------+
+| R6  | width_mc at ss_cold. The mismatch models   | medium   | The shifter is sized on at least five      | pending ``wake_drv:spec:width_mc``,        |
+|     | shift the mean delay by about 25 %, so a   |          | fixed seeds at ss_cold, and the nominal    | ``wake_drv:spec:conversion_mc`` and        |
+|     | design at 250 ps nominal misses on every   |          | width error is budgeted at 230 ps.         | ``witrail:design:level_shifter``           |
+|     | seed.                                      |          |                                            |                                            |
++-----+--------------------------------------------+----------+--------------------------------------------+--------------------------------------------+
+| R7  | VDDH up with VDDL at 0 V. IN and INB are   | medium   | OUT must stay below 0.1 VDDH there. In     | the ratio check of ``make ls-sizing``;     |
+|     | both low, so the shifter's output node is  |          | candidate A the INB pull-down is at least  | pending ``witrail:characterise:power``     |
+|     | set by leakage and OUT can come up high.   |          | 2k times the IN device.                    | for the 40-seed power-state run            |
++-----+--------------------------------------------+----------+--------------------------------------------+--------------------------------------------+
+| R8  | ``make check`` on a clean clone. The       | medium   | ``make wake_drv`` writes the static        | ``.ci/run`` on a clean clone; pending      |
+|     | datasheet's figures come from report.json, |          | sections only, and ``make signoff``        | ``witrail:handover:datasheet``             |
+|     | which exists only after sign-off.          |          | renders the figures after the run.         |                                            |
++-----+--------------------------------------------+----------+--------------------------------------------+--------------------------------------------+
+| R9  | Candidate A with the INB inverter delay    | low      | Compensation is considered for candidate B | pending ``witrail:design:level_shifter``   |
+|     | compensated in the rising path. The delay  |          | only, with and without.                    |                                            |
+|     | already lies in both edges.                |          |                                            |                                            |
++-----+--------------------------------------------+----------+--------------------------------------------+--------------------------------------------+
+
+2 Claims found not to be faults
+===============================
+
+Gate current in the driver was suspected of exceeding the 20 nA idle limit
+at tt, 27 C. The planning probe measured 3.1 nA for the 3.5 taper and 6.1 nA
+for the 4.5 taper at 1.2 V, so that row keeps its margin. The project's own
+figure will come from the idle bench (pending ``wake_drv:spec:idle``).
