@@ -54,7 +54,7 @@ def read_rules(path):
             data = json.load(handle)
     except OSError as error:
         raise TechError(f"cannot read rule values {path}: {error}") from None
-    except json.JSONDecodeError as error:
+    except ValueError as error:
         raise TechError(f"{path}: garbled JSON ({error})") from None
 
     rules = data.get("drc_rules") if isinstance(data, dict) else None
@@ -88,7 +88,7 @@ class Tech:
         if key not in self.rules:
             raise TechError(f"{self.kit}: rule {key} is not in the DRC rule values")
         value = self.rules[key]
-        if isinstance(value, bool) or not isinstance(value, (int, float)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
             raise TechError(f"{self.kit}: rule {key} is not a number ({value!r})")
         return float(value)
 
