@@ -1,0 +1,188 @@
+# ==============================================================================
+#  cli.py   command line that draws single primitives
+# ==============================================================================
+
+import argparse
+import math
+import os
+import sys
+import tempfile
+from pathlib import Path
+
+import klayout.db as db
+
+from . import tech as technology
+from .devices import DEVICES, Mos
+from .tech import TechError
+
+
+class CommandError(Exception):
+    pass
+
+
+class Parser(argparse.ArgumentParser):
+    """argparse with a one-line error message instead of usage and message."""
+
+    def error(self, message):
+        self.exit(2, f"{self.prog}: error: {message} (see {self.prog} --help)\n")
+
+
+# ------------------------------------------------------------------------------
+#  Argument types
+# ------------------------------------------------------------------------------
+
+def microns(text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a length in um") from None
+    if not math.isfinite(value):
+        raise argparse.ArgumentTypeError(f"'{text}' is not a finite length")
+    return value
+
+
+def whole(text):
+    try:
+        return int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a whole number") from None
+
+
+# ------------------------------------------------------------------------------
+#  GDS output
+# ------------------------------------------------------------------------------
+
+def make_folder(folder):
+    """Create a missing output folder inside the working folder; return what was made."""
+    if folder.is_dir():
+        return []
+    if folder.exists():
+        raise CommandError(f"{folder} is not a folder")
+
+    here = Path.cwd().resolve()
+    target = folder.resolve()
+    if here not in target.parents:
+        raise CommandError(f"folder {folder} does not exist")
+
+    missing = []
+    step = target
+    while not step.exists():
+        missing.append(step)
+        step = step.parent
+    if not step.is_dir():
+        raise CommandError(f"{step} is not a folder")
+
+    made = []
+    try:
+        for path in reversed(missing):
+            path.mkdir()
+            made.insert(0, path)
+    except OSError as error:
+        remove_folders(made)
+        raise CommandError(f"cannot create folder {folder}: {error.strerror}") from None
+    return made
+
+
+def remove_folders(folders):
+    for path in folders:
+        try:
+            path.rmdir()
+        except OSError:
+            pass
+
+
+def write_gds(layout, output):
+    """Write layout to output through a temporary file in the same folder.
+
+    Only a complete file is renamed into place, so a failed run leaves neither
+    a partial output nor the temporary file behind.
+    """
+    output = Path(output)
+    if output.is_dir():
+        raise CommandError(f"{output} is a folder")
+    made = make_folder(output.parent)
+
+    temporary = None
+    written = False
+    try:
+        handle, temporary = tempfile.mkstemp(prefix=f".{output.name}.", suffix=".part", dir=output.parent)
+        os.close(handle)
+        options = db.SaveLayoutOptions()
+        options.format = "GDS2"
+        layout.write(temporary, options)
+
+        # mkstemp creates the file as 0600
+        mask = os.umask(0)
+        os.umask(mask)
+        os.chmod(temporary, 0o666 & ~mask)
+        os.replace(temporary, output)
+        written = True
+    except (OSError, RuntimeError) as error:
+        reason = getattr(error, "strerror", None) or str(error)
+        raise CommandError(f"cannot write {output}: {reason}") from None
+    finally:
+        if not written:
+            if temporary is not None and os.path.exists(temporary):
+                os.unlink(temporary)
+            remove_folders(made)
+
+
+# ------------------------------------------------------------------------------
+#  mos
+# ------------------------------------------------------------------------------
+
+def add_mos(commands):
+    parser = add_command(commands, "mos", "draw one MOSFET",
+                         "Draw one thin-oxide MOSFET of nf fingers into a GDS whose top cell is the device.")
+    parser.add_argument("--dev", required=True, metavar="NAME",
+                        help=f"device ({', '.join(sorted(DEVICES))})")
+    parser.add_argument("--w", required=True, type=microns, metavar="UM",
+                        help="total width over all fingers, um")
+    parser.add_argument("--l", required=True, type=microns, metavar="UM", help="gate length, um")
+    parser.add_argument("--nf", type=whole, default=1, metavar="N", help="number of fingers (default 1)")
+    parser.add_argument("-o", "--output", required=True, metavar="GDS", help="GDS file to write")
+    parser.set_defaults(run=run_mos)
+
+
+def run_mos(arguments):
+    tech = technology.load(arguments.kit)
+    device = Mos(tech, arguments.dev, arguments.w, arguments.l, arguments.nf)
+
+    layout = db.Layout()
+    layout.dbu = tech.dbu
+    cell = device.draw(layout)
+    write_gds(layout, arguments.output)
+    print(f"{arguments.output}: {cell.name}")
+
+
+# ------------------------------------------------------------------------------
+#  Program
+# ------------------------------------------------------------------------------
+
+COMMANDS = (add_mos,)
+
+
+def add_command(commands, name, summary, description):
+    """Subcommand parser with the options that every command shares."""
+    parser = commands.add_parser(name, help=summary, description=description)
+    parser.add_argument("--kit", default=technology.KIT, metavar="NAME",
+                        help=f"kit folder under $PDK_ROOT (default {technology.KIT})")
+    return parser
+
+
+def parser():
+    program = Parser(prog="witrail", description="Draw witrail layout primitives for IHP SG13G2.")
+    commands = program.add_subparsers(title="commands", dest="command", required=True, metavar="COMMAND")
+    for add in COMMANDS:
+        add(commands)
+    return program
+
+
+def main(argv=None):
+    arguments = parser().parse_args(argv)
+    try:
+        arguments.run(arguments)
+    except (TechError, CommandError) as error:
+        print(f"witrail {arguments.command}: error: {error}", file=sys.stderr)
+        return 1
+    return 0
