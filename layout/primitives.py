@@ -47,6 +47,34 @@ def band(tech, ring):
     return db.Box(inner.left, outer.bottom, inner.right, inner.bottom)
 
 
+def ring_sample(tech, layout, name):
+    """Minimum NMOS and PMOS, each in its ring at the rule clearance."""
+    top = layout.create_cell(name)
+    x = 0
+    for dev, prefix in (("sg13_lv_pmos", "P"), ("sg13_lv_nmos", "N")):
+        mos = Mos(tech, dev, tech.min_width, tech.min_length, 1)
+        mos.draw(layout)
+        device, pins = strap(layout, tech, mos)
+        group = layout.create_cell(f"{name}_{prefix.lower()}")
+        group.insert(db.CellInstArray(device.cell_index(), db.Trans()))
+        if prefix == "P":
+            well = around(tech, layout, group, "ntap")
+            extent = well.draw(group)
+            shift = db.Trans(-extent.left, -extent.bottom)
+            label(top, tech, 1, "VDD", shift * band(tech, well))
+            x = extent.width() + tech.units(tech.rule("NW_d")) + tech.units(0.3)
+        else:
+            shift = db.Trans(x - group.bbox().left, -group.bbox().bottom)
+        top.insert(db.CellInstArray(group.cell_index(), shift))
+        label(top, tech, 1, f"{prefix}G", shift * pins["G"])
+        label(top, tech, 1, f"{prefix}S", shift * pins["S"])
+        label(top, tech, 2, f"{prefix}D", shift * pins["D"])
+    ring = around(tech, layout, top, "ptap")
+    ring.draw(top)
+    label(top, tech, 1, "VSS", band(tech, ring))
+    return top
+
+
 SAMPLES = {
     "sample_nmos": ("sg13_lv_nmos", 2.0, 0.13, 4),
     "sample_pmos": ("sg13_lv_pmos", 3.0, 0.13, 3),
@@ -61,8 +89,15 @@ def build(out_dir):
         layout = db.Layout()
         layout.dbu = tech.dbu
         top = mos_sample(tech, layout, name, dev, w, l, nf)
-        layout.write(str(out_dir / f"{name}.gds"))
-        print(f"{name}: {top.bbox().width() * tech.dbu:.2f} x {top.bbox().height() * tech.dbu:.2f} um")
+        write(tech, layout, top, out_dir)
+    layout = db.Layout()
+    layout.dbu = tech.dbu
+    write(tech, layout, ring_sample(tech, layout, "sample_ring"), out_dir)
+
+
+def write(tech, layout, top, out_dir):
+    layout.write(str(out_dir / f"{top.name}.gds"))
+    print(f"{top.name}: {top.bbox().width() * tech.dbu:.2f} x {top.bbox().height() * tech.dbu:.2f} um")
 
 
 if __name__ == "__main__":
