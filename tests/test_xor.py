@@ -11,10 +11,10 @@ import klayout.db as db
 import pytest
 
 from conftest import CASES, ROOT, kit_root
+from witrail import xor_run
 from witrail.devices import Mos
 from witrail.tech import Tech, TechError
 from witrail.xor import DEVICE_LAYERS, XorError, compare
-from witrail import xor_run
 from witrail.xor_run import point_name, read_grid
 
 GRID    = CASES / "xor_mos.json"
@@ -58,11 +58,13 @@ def test_grid_run(grid_result):
 
 
 def test_grid_covers():
+    fingers = [(point["w"] / point["nf"], point["nf"]) for point in POINTS]
     assert len(POINTS) >= 16
     assert {point["dev"] for point in POINTS} == {"sg13_lv_nmos", "sg13_lv_pmos"}
     assert {1, 2, 3, 8} <= {point["nf"] for point in POINTS}
     assert {0.13, 0.5, 1.0} <= {point["l"] for point in POINTS}
-    assert any(point["w"] / point["nf"] == 0.15 and point["nf"] > 1 for point in POINTS)
+    assert any(finger == pytest.approx(0.15) and nf > 1 for finger, nf in fingers)
+    assert any(finger >= 2.0 for finger, nf in fingers)
 
 
 @pytest.mark.parametrize("point", POINTS, ids=point_name)
