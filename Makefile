@@ -12,13 +12,13 @@ export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: wake_drv layouts netlists check test signoff venv clean
+.PHONY: wake_drv layouts check test signoff venv clean
 
 # ------------------------------------------------------------------------------
 #  Main job
 # ------------------------------------------------------------------------------
 
-wake_drv: layouts netlists
+wake_drv: layouts netlist
 
 layouts: $(GDS)/sample_nmos.gds $(GDS)/wake_ls.gds
 
@@ -52,9 +52,14 @@ check: test signoff
 test: wake_drv
 	$(PY) -m pytest -q tests
 
+# Both configurations run even when the first one fails, and the target fails
+# when either verdict is FAIL or ERROR (exit 1 or 2).
 signoff: wake_drv
-	signoff run signoff/primitives.toml
-	signoff run signoff/wake_drv.toml
+	status=0; \
+	for config in signoff/primitives.toml signoff/wake_drv.toml; do \
+	    signoff run $$config || status=$$?; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build/gds build/netlist build/signoff
