@@ -1,0 +1,141 @@
+# ==============================================================================
+#  test_ls_sizing.py   parsing and judging of the level-shifter runs
+# ==============================================================================
+
+import pytest
+
+from benches import ls_sizing
+from benches.ls_sizing import SizingError
+from conftest import CASES
+
+LS_CASES = CASES / "ls_sizing"
+VDDH     = 1.32
+
+
+def pulse(name):
+    return ls_sizing.parse_measures(LS_CASES / name, ls_sizing.PULSE_MEASURES, ls_sizing.DELAY_MEASURES)
+
+
+# ------------------------------------------------------------------------------
+#  Conversion thresholds
+# ------------------------------------------------------------------------------
+
+def test_values_just_inside_convert():
+    values = pulse("pulse_pass.out")
+    assert values["out_during"] == pytest.approx(1.1881)
+    assert ls_sizing.judge_pulse(values, VDDH) == []
+
+
+@pytest.mark.parametrize("name", ["pulse_during_low.out", "pulse_before_high.out", "pulse_after_high.out"])
+def test_values_just_outside_fail(name):
+    problems = ls_sizing.judge_pulse(pulse(name), VDDH)
+    assert len(problems) == 1 and "does not convert" in problems[0]
+
+
+@pytest.mark.parametrize("before, during, after, expected", [
+    (0.1319, 1.1881, 0.1319, True),
+    (0.1321, 1.1881, 0.1319, False),
+    (0.1319, 1.1879, 0.1319, False),
+    (0.1319, 1.1881, 0.1321, False),
+])
+def test_converted_thresholds(before, during, after, expected):
+    assert ls_sizing.converted(before, during, after, VDDH) is expected
+
+
+# ------------------------------------------------------------------------------
+#  Broken and failed outputs
+# ------------------------------------------------------------------------------
+
+def test_missing_output(tmp_path):
+    with pytest.raises(SizingError, match="no ngspice output"):
+        pulse(tmp_path / "ngspice.out")
+
+
+def test_garbled_line():
+    with pytest.raises(SizingError, match="garbled measurement 'out_during"):
+        pulse("pulse_garbled.out")
+
+
+def test_stuck_output_reads_as_no_conversion():
+    values = pulse("pulse_stuck_high.out")
+    assert "delay_fall" not in values
+    assert "does not convert" in ls_sizing.judge_pulse(values, VDDH)[0]
+
+
+def test_failed_required_measure():
+    names = ls_sizing.PULSE_MEASURES + ls_sizing.DELAY_MEASURES
+    with pytest.raises(SizingError, match="delay_fall missing .*delay_fall failed"):
+        ls_sizing.parse_measures(LS_CASES / "pulse_stuck_high.out", names)
+
+
+def test_converting_run_without_delay_fails():
+    values = pulse("pulse_pass.out")
+    del values["delay_rise"]
+    assert "delay_rise failed" in ls_sizing.judge_pulse(values, VDDH)[0]
+
+
+def test_ngspice_error(tmp_path):
+    output = tmp_path / "ngspice.out"
+    output.write_text((LS_CASES / "pulse_pass.out").read_text()
+                      + "Error: unknown subckt: xloadn load out 0 0 sg13_lv_nmoz\n")
+    with pytest.raises(SizingError, match="unknown subckt"):
+        pulse(output)
+
+
+# ------------------------------------------------------------------------------
+#  Trip-point ratio and idle budgets
+# ------------------------------------------------------------------------------
+
+def test_trip_ratio():
+    values = ls_sizing.parse_measures(LS_CASES / "ratio.out", ls_sizing.RATIO_MEASURES)
+    assert ls_sizing.trip_ratio(values) == pytest.approx(42.44030 / 24.35197)
+
+
+def test_trip_ratio_wrong_sign():
+    with pytest.raises(SizingError, match="not both positive"):
+        ls_sizing.trip_ratio({"pull_down": 4e-5, "pull_up": 2e-5})
+
+
+def test_idle_case_within_budget():
+    values = ls_sizing.parse_measures(LS_CASES / "idle.out", ls_sizing.IDLE_MEASURES)
+    assert ls_sizing.judge_idle(values, "ff_hot", VDDH) == []
+
+
+@pytest.mark.parametrize("low, high, over", [
+    (24.9e-9, 25.1e-9, True),
+    (25.1e-9, 24.9e-9, True),
+    (24.9e-9, 24.8e-9, False),
+])
+def test_idle_budget_either_state(low, high, over):
+    values = {"vddh_low": -low, "vddh_high": -high, "vddl_low": -1e-9, "vddl_high": -1e-9,
+              "out_low": 0.0, "out_high": VDDH}
+    problems = ls_sizing.judge_idle(values, "ff_hot", VDDH)
+    assert bool(problems) is over
+
+
+# ------------------------------------------------------------------------------
+#  Netlist and rule R7
+# ------------------------------------------------------------------------------
+
+def test_netlist_roles():
+    shifter = ls_sizing.read_netlist(LS_CASES / "wake_ls.spice")
+    assert (shifter.pull_down.name, shifter.output.name, shifter.diode.name, shifter.input.name) == \
+        ("MN2", "MP2", "MP1", "MN1")
+    assert shifter.gain == pytest.approx(0.5)
+    assert ls_sizing.judge_widths(shifter) == []
+
+
+@pytest.mark.parametrize("width, passes", [("1.0u", True), ("0.99u", False)])
+def test_rule_r7_limit(tmp_path, width, passes):
+    netlist = tmp_path / "wake_ls.spice"
+    text = (LS_CASES / "wake_ls.spice").read_text()
+    netlist.write_text(text.replace("OUT INB VSS VSS sg13_lv_nmos w=2.0u l=0.13u ng=2",
+                                    f"OUT INB VSS VSS sg13_lv_nmos w={width} l=0.13u ng=1"))
+    assert (ls_sizing.judge_widths(ls_sizing.read_netlist(netlist)) == []) is passes
+
+
+def test_netlist_wrong_ports(tmp_path):
+    netlist = tmp_path / "wake_ls.spice"
+    netlist.write_text((LS_CASES / "wake_ls.spice").read_text().replace("IN OUT VDDL VDDH VSS", "OUT IN VDDL VDDH VSS"))
+    with pytest.raises(SizingError, match="does not hold"):
+        ls_sizing.read_netlist(netlist)
