@@ -24,13 +24,16 @@ MODEL_LIB = "cornerMOSlv.lib"
 
 CORNERS = {
     "ss_cold": ("mos_ss", -40),
+    "ss":      ("mos_ss",  27),
+    "ss_hot":  ("mos_ss",  85),
     "sf_cold": ("mos_sf", -40),
     "tt":      ("mos_tt",  27),
     "ff_hot":  ("mos_ff",  85),
 }
 
 PULSE_CORNERS = ("ss_cold", "sf_cold", "tt", "ff_hot")
-RATIO_CORNERS = ("ss_cold", "sf_cold")
+RATIO_CORNERS = ("ss_cold", "ss", "ss_hot", "sf_cold")
+RATIO_WIDTHS  = ("nominal", "halved")
 IDLE_CORNERS  = ("tt", "ff_hot")
 OFF_CORNERS   = ("tt", "ss_cold", "ff_hot")
 
@@ -48,6 +51,8 @@ OFF_STARTS  = ("low", "high")
 HIGH_FRACTION = 0.9
 LOW_FRACTION  = 0.1
 RATIO_MIN     = 1.25
+FINGER_MIN    = 0.15
+LENGTH_MIN    = 0.13
 
 # Idle budgets in nA, shifter (from VDDH) and input inverter (from VDDL)
 IDLE_BUDGET_NA = {
@@ -103,9 +108,9 @@ class Device:
     def kind(self):
         return "nmos" if self.model.endswith("nmos") else "pmos"
 
-    def card(self, drain, gate, source, bulk):
+    def card(self, drain, gate, source, bulk, scale=1.0):
         return (f"X{self.name} {drain} {gate} {source} {bulk} {self.model} "
-                f"w={self.width:g}u l={self.length:g}u ng={self.fingers} m=1")
+                f"w={self.width * scale:g}u l={self.length:g}u ng={self.fingers} m=1")
 
 
 @dataclasses.dataclass
@@ -114,7 +119,7 @@ class Shifter:
     pull_down: Device
     output: Device
     diode: Device
-    input: Device
+    in_device: Device
 
     @property
     def gain(self):
@@ -133,7 +138,7 @@ def read_netlist(path):
     """Devices of the cell, and the four that the sizing rules name."""
     path = Path(path)
     if not path.is_file():
-        raise SizingError(f"no netlist at {path}, run 'make netlists' first")
+        raise SizingError(f"no netlist at {path}, run 'make netlist' first")
     lines = path.read_text().splitlines()
 
     header = [line.split() for line in lines if line.lower().startswith(".subckt")]
@@ -148,6 +153,8 @@ def read_netlist(path):
         if len(words) < 6 or words[5] not in ("sg13_lv_nmos", "sg13_lv_pmos"):
             raise SizingError(f"{path}: unexpected instance '{line}'")
         values = dict(word.split("=", 1) for word in words[6:] if "=" in word)
+        if not {"w", "l", "ng"} <= values.keys():
+            raise SizingError(f"{path}: {words[0]} lacks w, l or ng")
         if values.get("m", "1") != "1":
             raise SizingError(f"{path}: {words[0]} has m={values['m']}, expected 1")
         devices.append(Device(words[0][1:], words[5], *words[1:5], _micron(values["w"]),
@@ -162,10 +169,10 @@ def read_netlist(path):
     pull_down = only("nmos", lambda device: device.drain == "OUT", "NMOS on OUT (pull-down)")
     output    = only("pmos", lambda device: device.drain == "OUT", "PMOS on OUT (mirror output)")
     diode     = only("pmos", lambda device: device.drain == device.gate == output.gate, "diode PMOS")
-    input     = only("nmos", lambda device: device.drain == output.gate and device.gate == "IN", "IN device")
+    in_device = only("nmos", lambda device: device.drain == output.gate and device.gate == "IN", "IN device")
     if abs(output.length - diode.length) > 1e-6:
         raise SizingError(f"mirror lengths differ ({output.length:g} and {diode.length:g} um)")
-    return Shifter(devices, pull_down, output, diode, input)
+    return Shifter(devices, pull_down, output, diode, in_device)
 
 
 # ==============================================================================
@@ -234,15 +241,18 @@ def idle_deck(corner, vddh, vddl, netlist_name):
     return "\n".join(lines + _control("run")) + "\n"
 
 
-def ratio_deck(corner, shifter, vddh, vddl):
-    lines = _header(f"{CELL} trip-point currents, {corner}, VDDH {vddh} V, VDDL {vddl} V", corner)
+def ratio_deck(corner, shifter, vddh, vddl, pull_down_width):
+    # The halved pull-down keeps its finger count, as the fault patch does.
+    scale = 0.5 if pull_down_width == "halved" else 1.0
+    lines = _header(f"{CELL} trip-point currents, {corner}, VDDH {vddh} V, VDDL {vddl} V, "
+                    f"{pull_down_width} pull-down", corner)
     lines += [
         f"VDDH vddh 0 {vddh}",
         "VSTEP step 0 0",
         f"VGATE gate_pd 0 {vddl}",
         f"VTRIPN trip_pd 0 {vddh / 2:g}",
         f"VTRIPP trip_pu 0 {vddh / 2:g}",
-        shifter.pull_down.card("trip_pd", "gate_pd", "0", "0"),
+        shifter.pull_down.card("trip_pd", "gate_pd", "0", "0", scale),
         shifter.output.card("trip_pu", "0", "vddh", "vddh"),
         ".dc VSTEP 0 1 1",
         ".meas dc pull_down find i(VTRIPN) at=0",
@@ -351,13 +361,27 @@ def judge_idle(values, corner, vddh):
     return problems
 
 
-def judge_widths(shifter):
-    """Design review R7: the pull-down is at least 2k times as wide as the IN device."""
-    need = 2 * shifter.gain * shifter.input.width
+def _on_grid(value, step=0.01):
+    return abs(value / step - round(value / step)) < 1e-6
+
+
+def judge_sizes(shifter):
+    """Finger and length rules of every device, and design review R7."""
+    problems = []
+    for device in shifter.devices:
+        finger = device.width / device.fingers
+        if finger < FINGER_MIN - 1e-9 or not _on_grid(finger):
+            problems.append(f"{device.name}: finger width {finger:g} um is under {FINGER_MIN} um "
+                            "or off the 0.01 um grid")
+        if device.length < LENGTH_MIN - 1e-9 or not _on_grid(device.length):
+            problems.append(f"{device.name}: length {device.length:g} um is under {LENGTH_MIN} um "
+                            "or off the 0.01 um grid")
+
+    need = 2 * shifter.gain * shifter.in_device.width
     if shifter.pull_down.width < need - 1e-9:
-        return [f"rule R7: pull-down {shifter.pull_down.width:g} um is narrower than "
-                f"2k x IN device = {need:.3f} um"]
-    return []
+        problems.append(f"rule R7: pull-down {shifter.pull_down.width:g} um is narrower than "
+                        f"2k x IN device = {need:.3f} um")
+    return problems
 
 
 def trip_ratio(values):
@@ -382,6 +406,7 @@ class Run:
     measures: tuple
     start: str = ""
     optional: tuple = ()
+    netlist_text: str = None
     values: dict = dataclasses.field(default_factory=dict)
     problems: list = dataclasses.field(default_factory=list)
 
@@ -391,7 +416,18 @@ class Run:
         return f"{name}_{self.start}" if self.start else name
 
 
-def plan(shifter, netlist_name, group):
+def halved_netlist(text, shifter):
+    """The cell with its pull-down at half width and the same finger count."""
+    device = shifter.pull_down
+    pattern = re.compile(rf"^(X{re.escape(device.name)}\s.*\sw=)\S+", re.MULTILINE)
+    text, count = pattern.subn(lambda match: f"{match[1]}{device.width / 2:g}u", text)
+    if count != 1:
+        raise SizingError(f"pull-down X{device.name} not found once in the netlist")
+    return text
+
+
+def plan(shifter, netlist, group):
+    netlist_name = netlist.name
     runs = []
     if group == "power":
         for corner in OFF_CORNERS:
@@ -411,8 +447,15 @@ def plan(shifter, netlist_name, group):
                 runs.append(Run("idle", corner, vddh, vddl, idle_deck(corner, vddh, vddl, netlist_name),
                                 IDLE_MEASURES))
     for corner in RATIO_CORNERS:
-        runs.append(Run("ratio", corner, RATIO_VDDH, RATIO_VDDL,
-                        ratio_deck(corner, shifter, RATIO_VDDH, RATIO_VDDL), RATIO_MEASURES))
+        for width in RATIO_WIDTHS:
+            runs.append(Run("ratio", corner, RATIO_VDDH, RATIO_VDDL,
+                            ratio_deck(corner, shifter, RATIO_VDDH, RATIO_VDDL, width), RATIO_MEASURES, width))
+
+    halved = halved_netlist(netlist.read_text(), shifter)
+    for corner in RATIO_CORNERS:
+        runs.append(Run("pulse", corner, RATIO_VDDH, RATIO_VDDL,
+                        pulse_deck(corner, RATIO_VDDH, RATIO_VDDL, netlist_name), PULSE_MEASURES,
+                        "halved", DELAY_MEASURES, halved))
     return runs
 
 
@@ -422,7 +465,10 @@ def execute(run, out, netlist, kit_root):
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     shutil.copyfile(kit_root / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
-    shutil.copyfile(netlist, folder / netlist.name)
+    if run.netlist_text is None:
+        shutil.copyfile(netlist, folder / netlist.name)
+    else:
+        (folder / netlist.name).write_text(run.netlist_text)
     (folder / "deck.sp").write_text(run.deck)
 
     environment = dict(os.environ, PDK=KIT, PDK_ROOT=str(kit_root.parent), OMP_NUM_THREADS="1")
@@ -438,7 +484,9 @@ def execute(run, out, netlist, kit_root):
         run.problems.append(str(error))
         return run
 
-    if run.kind == "pulse":
+    if run.kind == "pulse" and run.start == "halved":
+        pass
+    elif run.kind == "pulse":
         run.problems += judge_pulse(run.values, run.vddh)
     elif run.kind == "idle":
         run.problems += judge_idle(run.values, run.corner, run.vddh)
@@ -449,7 +497,7 @@ def execute(run, out, netlist, kit_root):
             run.problems.append(str(error))
         else:
             run.values["ratio"] = ratio
-            if ratio < RATIO_MIN:
+            if run.start == "nominal" and ratio < RATIO_MIN:
                 run.problems.append(f"r = {ratio:.2f} is below {RATIO_MIN}")
     elif run.values["off_fraction"] >= LOW_FRACTION:
         run.problems.append(f"OUT reaches {run.values['off_fraction']:.3f} VDDH with VDDL off")
@@ -485,7 +533,7 @@ def report(shifter, runs):
     _table("Devices", ("name", "kind", "w um", "l um", "ng", "d", "g", "s", "b"),
            [(device.name, device.kind, f"{device.width:g}", f"{device.length:g}", str(device.fingers),
              device.drain, device.gate, device.source, device.bulk) for device in shifter.devices])
-    need = 2 * shifter.gain * shifter.input.width
+    need = 2 * shifter.gain * shifter.in_device.width
     print(f"\nmirror gain k = {shifter.output.width:g}/{shifter.diode.width:g} = {shifter.gain:.3f}, "
           f"pull-down {shifter.pull_down.width:g} um against 2k x IN device = {need:.3f} um")
 
@@ -494,7 +542,7 @@ def report(shifter, runs):
         if not any(run.kind == "pulse" for run in runs):
             break
         for run in runs:
-            if run.kind == "pulse" and run.corner == corner:
+            if run.kind == "pulse" and run.corner == corner and not run.start:
                 skew = (f"{(run.values['delay_fall'] - run.values['delay_rise']) * 1e12:.0f}"
                         if "delay_fall" in run.values and "delay_rise" in run.values else "-")
                 rows.append((f"{run.vddh:.2f}", f"{run.vddl:.2f}", _value(run, "out_before", 1, 3),
@@ -504,6 +552,12 @@ def report(shifter, runs):
         _table(f"Pulse, {corner}", ("VDDH", "VDDL", "before V", "during V", "after V", "converted",
                                     "rise ps", "fall ps", "fall-rise ps"), rows)
 
+    rows = [(run.corner, f"{run.vddh:.2f}", f"{run.vddl:.2f}", _converted_text(run),
+             _value(run, "delay_rise", 1e12, 0), _value(run, "delay_fall", 1e12, 0))
+            for run in runs if run.kind == "pulse" and run.start == "halved"]
+    _table("Pulse with the pull-down halved, not judged", ("corner", "VDDH", "VDDL", "converted",
+                                                           "rise ps", "fall ps"), rows)
+
     for corner in IDLE_CORNERS:
         rows = [(f"{run.vddh:.2f}", f"{run.vddl:.2f}", _value(run, "vddh_low", -1e9, 3),
                  _value(run, "vddh_high", -1e9, 3), _value(run, "vddl_low", -1e9, 3),
@@ -512,10 +566,11 @@ def report(shifter, runs):
         _table(f"Idle, {corner}, nA", ("VDDH", "VDDL", "VDDH, IN low", "VDDH, IN high",
                                        "VDDL, IN low", "VDDL, IN high"), rows)
 
-    rows = [(run.corner, f"{run.vddh:.2f}", f"{run.vddl:.2f}", _value(run, "pull_down", -1e6, 2),
+    rows = [(run.corner, run.start, f"{run.vddh:.2f}", f"{run.vddl:.2f}", _value(run, "pull_down", -1e6, 2),
              _value(run, "pull_up", 1e6, 2), _value(run, "ratio", 1, 2))
             for run in runs if run.kind == "ratio"]
-    _table("Trip-point currents, OUT at VDDH/2", ("corner", "VDDH", "VDDL", "pull-down uA", "PMOS uA", "r"), rows)
+    _table(f"Trip-point currents, OUT at VDDH/2, r judged at {RATIO_MIN} for the nominal pull-down",
+           ("corner", "pull-down", "VDDH", "VDDL", "pull-down uA", "PMOS uA", "r"), rows)
 
     rows = [(run.corner, run.start, _value(run, "off_fraction", 1, 3)) for run in runs if run.kind == "off"]
     _table(f"VDDL off, IN low, VDDH 0.12 to {OFF_VDDH} V", ("corner", "OUT from", "max OUT/VDDH"), rows)
@@ -551,8 +606,12 @@ def main(argv=None):
         print(f"ls_sizing: {error}", file=sys.stderr)
         return 1
 
-    problems = judge_widths(shifter)
-    runs = plan(shifter, options.netlist.name, options.group)
+    problems = judge_sizes(shifter)
+    try:
+        runs = plan(shifter, options.netlist, options.group)
+    except SizingError as error:
+        print(f"ls_sizing: {error}", file=sys.stderr)
+        return 1
     options.out.mkdir(parents=True, exist_ok=True)
     with ThreadPoolExecutor(max_workers=max(1, options.jobs)) as pool:
         runs = list(pool.map(lambda run: execute(run, options.out, options.netlist, kit_root), runs))

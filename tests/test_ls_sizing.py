@@ -119,10 +119,10 @@ def test_idle_budget_either_state(low, high, over):
 
 def test_netlist_roles():
     shifter = ls_sizing.read_netlist(LS_CASES / "wake_ls.spice")
-    assert (shifter.pull_down.name, shifter.output.name, shifter.diode.name, shifter.input.name) == \
+    assert (shifter.pull_down.name, shifter.output.name, shifter.diode.name, shifter.in_device.name) == \
         ("MN2", "MP2", "MP1", "MN1")
     assert shifter.gain == pytest.approx(0.5)
-    assert ls_sizing.judge_widths(shifter) == []
+    assert ls_sizing.judge_sizes(shifter) == []
 
 
 @pytest.mark.parametrize("width, passes", [("1.0u", True), ("0.99u", False)])
@@ -131,11 +131,26 @@ def test_rule_r7_limit(tmp_path, width, passes):
     text = (LS_CASES / "wake_ls.spice").read_text()
     netlist.write_text(text.replace("OUT INB VSS VSS sg13_lv_nmos w=2.0u l=0.13u ng=2",
                                     f"OUT INB VSS VSS sg13_lv_nmos w={width} l=0.13u ng=1"))
-    assert (ls_sizing.judge_widths(ls_sizing.read_netlist(netlist)) == []) is passes
+    assert (ls_sizing.judge_sizes(ls_sizing.read_netlist(netlist)) == []) is passes
+
+
+@pytest.mark.parametrize("sizes, passes", [
+    ("w=0.3u l=0.13u ng=2", True),
+    ("w=0.29u l=0.13u ng=2", False),
+    ("w=0.305u l=0.13u ng=1", False),
+    ("w=1.0u l=0.12u ng=1", False),
+])
+def test_finger_and_length_rules(tmp_path, sizes, passes):
+    netlist = tmp_path / "wake_ls.spice"
+    text = (LS_CASES / "wake_ls.spice").read_text()
+    netlist.write_text(text.replace("INB IN VDDL VDDL sg13_lv_pmos w=1.0u l=0.13u ng=1",
+                                    f"INB IN VDDL VDDL sg13_lv_pmos {sizes}"))
+    assert (ls_sizing.judge_sizes(ls_sizing.read_netlist(netlist)) == []) is passes
 
 
 def test_netlist_wrong_ports(tmp_path):
     netlist = tmp_path / "wake_ls.spice"
-    netlist.write_text((LS_CASES / "wake_ls.spice").read_text().replace("IN OUT VDDL VDDH VSS", "OUT IN VDDL VDDH VSS"))
+    text = (LS_CASES / "wake_ls.spice").read_text()
+    netlist.write_text(text.replace("IN OUT VDDL VDDH VSS", "OUT IN VDDL VDDH VSS"))
     with pytest.raises(SizingError, match="does not hold"):
         ls_sizing.read_netlist(netlist)
