@@ -154,3 +154,10 @@ def test_netlist_wrong_ports(tmp_path):
     netlist.write_text(text.replace("IN OUT VDDL VDDH VSS", "OUT IN VDDL VDDH VSS"))
     with pytest.raises(SizingError, match="does not hold"):
         ls_sizing.read_netlist(netlist)
+
+
+def test_halved_netlist_keeps_fingers():
+    path = LS_CASES / "wake_ls.spice"
+    halved = ls_sizing.halved_netlist(path.read_text(), ls_sizing.read_netlist(path))
+    assert "XMN2 OUT INB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=2 m=1" in halved
+    assert "XMN1 DIO IN VSS VSS sg13_lv_nmos w=1.0u l=0.13u ng=1 m=1" in halved
