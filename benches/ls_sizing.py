@@ -242,7 +242,7 @@ def idle_deck(corner, vddh, vddl, netlist_name):
 
 
 def ratio_deck(corner, shifter, vddh, vddl, pull_down_width):
-    # The halved pull-down keeps its finger count, as the fault patch does.
+    # The halved pull-down keeps its finger count, so only the width changes.
     scale = 0.5 if pull_down_width == "halved" else 1.0
     lines = _header(f"{CELL} trip-point currents, {corner}, VDDH {vddh} V, VDDL {vddl} V, "
                     f"{pull_down_width} pull-down", corner)
