@@ -58,10 +58,11 @@ MP2     pmos  mirror output        0.3     0.5     1   OUT, DIO, VDDH
 MN2     nmos  INB pull-down        2.0     0.13    2   OUT, INB, VSS
 ======  ====  ===================  ======  ======  ==  ==================
 
-The pull-down was chosen for a trip-point ratio r just under 2 at ss, -40 C,
-so that the pull-down halved in the fault case of finding R1 fails
-conversion there. The nominal r of 1.74 leaves 0.49 above the floor of 1.25
-for the mismatch seeds, which are still to be run. MP1 is twice as wide as MP2 to halve the copied leakage of MN1 in
+The pull-down follows the sizing rule of architecture section 3.1: a ratio
+r of at least 1.25 at the worst point, and no wider than the delay and width
+rows need. At 2.0 um the nominal r at ss, -40 C is 1.74, which leaves 0.49
+above the floor for the mismatch seeds, which are still to be run.
+MP1 is twice as wide as MP2 to halve the copied leakage of MN1 in
 the IN-low state and to give rule R7 a factor of two in hand.
 
 1.3 Testbench

@@ -25,9 +25,9 @@ from witrail.routing import Channel, label, rect, stack, strap
 DEVICES = [
     ("MNI", "sg13_lv_nmos", 0.50, 0.13, 1, "INB",  "IN",   "VSS",  "nmos"),
     ("MN1", "sg13_lv_nmos", 1.00, 0.13, 1, "DIO",  "IN",   "VSS",  "nmos"),
-    ("MN2", "sg13_lv_nmos", 4.00, 0.13, 4, "OUT",  "INB",  "VSS",  "nmos"),
+    ("MN2", "sg13_lv_nmos", 2.00, 0.13, 2, "OUT",  "INB",  "VSS",  "nmos"),
     ("MPI", "sg13_lv_pmos", 1.00, 0.13, 1, "INB",  "IN",   "VDDL", "vddl"),
-    ("MPC", "sg13_lv_pmos", 0.60, 0.13, 1, "CUT",  "OUT",  "VDDH", "vddh"),
+    ("MPC", "sg13_lv_pmos", 0.30, 0.13, 1, "CUT",  "OUT",  "VDDH", "vddh"),
     ("MP1", "sg13_lv_pmos", 0.60, 0.50, 1, "DIO",  "DIO",  "CUT",  "vddh"),
     ("MP2", "sg13_lv_pmos", 0.30, 0.50, 1, "OUT",  "DIO",  "VDDH", "vddh"),
 ]
