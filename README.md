@@ -17,6 +17,9 @@ Two commands do all set-up on a fresh machine, from the project's root.
 | `make check`    | runs the main job, the project's tests (pytest) and then `make signoff` |
 
 CI runs `bash .ci/run`, which installs what is missing and calls `make check`.
+Design runs outside CI are `make ls-sizing` (first-cut runs of the level
+shifter over corners and supplies) and `make ls-power` (the shifter with VDDL
+off), whose figures are in doc/design_notes.rst.
 
 ## 2 Tools
 
