@@ -11,6 +11,7 @@ import klayout.db as db
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from witrail import tech as technology
+from witrail.cli import write_gds
 from witrail.devices import Mos
 from witrail.rings import GuardRing, around
 from witrail.routing import label, strap
@@ -96,7 +97,7 @@ def build(out_dir):
 
 
 def write(tech, layout, top, out_dir):
-    layout.write(str(out_dir / f"{top.name}.gds"))
+    write_gds(layout, out_dir / f"{top.name}.gds")
     print(f"{top.name}: {top.bbox().width() * tech.dbu:.2f} x {top.bbox().height() * tech.dbu:.2f} um")
 
 

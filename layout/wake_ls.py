@@ -3,9 +3,7 @@
 # ==============================================================================
 
 import argparse
-import os
 import sys
-import tempfile
 from pathlib import Path
 
 import klayout.db as db
@@ -13,6 +11,7 @@ import klayout.db as db
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from witrail import tech as technology
+from witrail.cli import write_gds
 from witrail.devices import Mos
 from witrail.rings import around
 from witrail.routing import Channel, label, rect, stack, strap
@@ -209,11 +208,7 @@ def main():
     layout = db.Layout()
     layout.dbu = tech.dbu
     top = draw(tech, layout)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    handle, partial = tempfile.mkstemp(suffix=".gds", dir=out.parent)
-    os.close(handle)
-    layout.write(partial)
-    os.replace(partial, out)
+    write_gds(layout, out)
     box = top.bbox()
     print(f"wake_ls: {box.width() * tech.dbu:.2f} x {box.height() * tech.dbu:.2f} um")
 
