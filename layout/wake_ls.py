@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from witrail import tech as technology
 from witrail.cli import write_gds
 from witrail.devices import Mos
-from witrail.rings import around
+from witrail.rings import around, mark_block
 from witrail.routing import Channel, label, rect, stack, strap
 
 # ------------------------------------------------------------------------------
@@ -154,6 +154,7 @@ def draw(tech, layout):
     # substrate ring around the whole cell
     ring = around(tech, layout, top, "ptap")
     ring.draw(top)
+    mark_block(top, tech, "ptap")
     for device in nmos:
         tie_to_ring(top, tech, device.pins["S"], ring)
 

@@ -13,6 +13,7 @@ import klayout.db as db
 
 from . import tech as technology
 from .devices import DEVICES, Mos
+from .rings import KINDS, around, check_layout, mark_block
 from .tech import TechError
 
 
@@ -156,10 +157,93 @@ def run_mos(arguments):
 
 
 # ------------------------------------------------------------------------------
+#  GDS input
+# ------------------------------------------------------------------------------
+
+def read_gds(path):
+    """Layout and its single top cell; a missing, unreadable or empty GDS fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise CommandError(f"{path}: no such file")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise CommandError(f"{path}: cannot read GDS ({str(error).splitlines()[0]})") from None
+    tops = list(layout.top_cells())
+    if not tops:
+        raise CommandError(f"{path}: no top cell")
+    if len(tops) > 1:
+        names = ", ".join(sorted(cell.name for cell in tops))
+        raise CommandError(f"{path}: more than one top cell ({names})")
+    return layout, tops[0]
+
+
+# ------------------------------------------------------------------------------
+#  ring
+# ------------------------------------------------------------------------------
+
+def add_ring(commands):
+    parser = add_command(commands, "ring", "add a guard ring around a cell",
+                         "Enclose the top cell of a GDS in a closed, contacted ptap or ntap ring at the kit's "
+                         "spacing, and mark the result as a block of that ring's kind.")
+    parser.add_argument("--kind", required=True, metavar="KIND", help=f"ring kind ({', '.join(KINDS)})")
+    parser.add_argument("--around", required=True, metavar="GDS", help="GDS whose top cell is enclosed")
+    parser.add_argument("-o", "--output", metavar="GDS",
+                        help="GDS to write (default: beside the input, named NAME_KIND_ring.gds)")
+    parser.set_defaults(run=run_ring)
+
+
+def run_ring(arguments):
+    tech = technology.load(arguments.kit)
+    if arguments.kind not in KINDS:
+        raise CommandError(f"unknown ring kind '{arguments.kind}' (known: {', '.join(KINDS)})")
+    source = Path(arguments.around)
+    layout, inner = read_gds(source)
+    if abs(layout.dbu - tech.dbu) > 1e-12:
+        raise CommandError(f"{source}: database unit {layout.dbu} um, expected {tech.dbu} um")
+
+    top = layout.create_cell(f"{inner.name}_{arguments.kind}_ring")
+    top.insert(db.CellInstArray(inner.cell_index(), db.Trans()))
+    around(tech, layout, inner, arguments.kind).draw(top)
+    mark_block(top, tech, arguments.kind)
+
+    output = arguments.output or source.with_name(f"{source.stem}_{arguments.kind}_ring.gds")
+    write_gds(layout, output)
+    print(f"{output}: {top.name}")
+
+
+# ------------------------------------------------------------------------------
+#  check-rings
+# ------------------------------------------------------------------------------
+
+def add_check_rings(commands):
+    parser = add_command(commands, "check-rings", "check that every block is enclosed by its ring",
+                         "Report every cell marked as a block that is not enclosed by a closed, contacted "
+                         "guard ring of its kind. Exits non-zero when one is found.")
+    parser.add_argument("gds", metavar="GDS", help="layout to check")
+    parser.set_defaults(run=run_check_rings)
+
+
+def run_check_rings(arguments):
+    tech = technology.load(arguments.kit)
+    layout, _ = read_gds(arguments.gds)
+    failed = 0
+    for name, reason in check_layout(layout, tech):
+        if reason:
+            failed += 1
+            print(f"{name}: not enclosed by its ring: {reason}")
+        else:
+            print(f"{name}: enclosed by its ring")
+    if failed:
+        raise CommandError(f"{failed} block(s) not enclosed by their ring")
+
+
+# ------------------------------------------------------------------------------
 #  Program
 # ------------------------------------------------------------------------------
 
-COMMANDS = (add_mos,)
+COMMANDS = (add_mos, add_ring, add_check_rings)
 
 
 def add_command(commands, name, summary, description):

@@ -148,3 +148,125 @@ class GuardRing:
 def around(tech, layout, cell, kind, margin=0):
     """Ring of the given kind at the rule clearance around a cell's content."""
     return GuardRing(tech, kind, inner_edge(tech, layout, cell, kind, margin))
+
+
+# ------------------------------------------------------------------------------
+#  Block marker
+# ------------------------------------------------------------------------------
+
+BLOCK_TEXT = "witrail_block"
+
+
+def mark_block(cell, tech, kind):
+    """Mark a cell as a block that its ring of the given kind must enclose."""
+    if kind not in KINDS:
+        raise RingError(f"unknown ring kind '{kind}' (known: {', '.join(KINDS)})")
+    layer = cell.layout().layer(*tech.layer("TEXT"))
+    cell.shapes(layer).insert(db.Text(f"{BLOCK_TEXT} {kind}", db.Trans(0, 0)))
+
+
+def block_kind(cell, tech):
+    """The ring kind a cell is marked with, or None for an unmarked cell."""
+    index = cell.layout().find_layer(*tech.layer("TEXT"))
+    if index is None:
+        return None
+    kinds = set()
+    for shape in cell.shapes(index).each():
+        if shape.is_text() and shape.text_string.split()[:1] == [BLOCK_TEXT]:
+            words = shape.text_string.split()
+            if len(words) != 2 or words[1] not in KINDS:
+                raise RingError(f"{cell.name}: unreadable block marker '{shape.text_string}'")
+            kinds.add(words[1])
+    if len(kinds) > 1:
+        raise RingError(f"{cell.name}: marked with more than one ring kind")
+    return kinds.pop() if kinds else None
+
+
+# ------------------------------------------------------------------------------
+#  Ring enclosure rule
+# ------------------------------------------------------------------------------
+
+def flat(cell, tech, name):
+    index = cell.layout().find_layer(*tech.layer(name))
+    if index is None:
+        return db.Region()
+    region = db.Region(cell.begin_shapes_rec(index))
+    region.merge()
+    return region
+
+
+def ring_candidates(cell, tech, kind):
+    """Closed Activ rings of the kind, with their implant or well."""
+    activ = flat(cell, tech, "Activ")
+    psd = flat(cell, tech, "pSD")
+    nwell = flat(cell, tech, "NWell")
+    rings = []
+    for polygon in activ.each():
+        if polygon.holes() == 0:
+            continue
+        band = db.Region(polygon)
+        if kind == "ptap":
+            right = (band - psd).is_empty() and (band & nwell).is_empty()
+        else:
+            right = (band - nwell).is_empty() and (band & psd).is_empty()
+        if right:
+            rings.append(polygon)
+    return rings
+
+
+def judge_ring(cell, tech, kind, polygon):
+    """Reason why one candidate ring fails its block, or None if it holds."""
+    band = db.Region(polygon)
+    opening = db.Region(db.Polygon(list(polygon.each_point_hole(0))))
+    if polygon.holes() > 1:
+        return "the ring has more than one opening"
+
+    # metal over the whole ring
+    if not (band - flat(cell, tech, "Metal1")).is_empty():
+        return "Metal1 does not cover the whole ring"
+
+    # contacts along every side of the opening
+    cuts = flat(cell, tech, "Cont") & band
+    width = tech.units(tech.rule("Cnt_a") + 2 * tech.rule("Cnt_c"))
+    for edge in opening.edges().each():
+        side = db.Region(edge.bbox().enlarged(width if edge.dx() == 0 else 0,
+                                              width if edge.dy() == 0 else 0)) & band
+        if not cuts.interacting(side).inside(side).count():
+            return f"no contact along the ring side from {edge.p1} to {edge.p2}"
+
+    # everything else inside the opening
+    content = (flat(cell, tech, "Activ") - band) + flat(cell, tech, "GatPoly") + (flat(cell, tech, "Cont") - cuts)
+    if kind == "ptap":
+        content += flat(cell, tech, "NWell")
+    content.merge()
+    if content.is_empty():
+        return "the ring encloses nothing"
+    outside = content - opening
+    if not outside.is_empty():
+        return f"{outside.count()} shape(s) reach outside the ring's opening, first near {outside.bbox().center()}"
+    return None
+
+
+def check_block(cell, tech):
+    """None when the marked cell is enclosed by its ring, else the reason."""
+    kind = block_kind(cell, tech)
+    candidates = ring_candidates(cell, tech, kind)
+    if not candidates:
+        return f"no closed {kind} ring"
+    reasons = [judge_ring(cell, tech, kind, polygon) for polygon in candidates]
+    if None in reasons:
+        return None
+    return "; ".join(reasons)
+
+
+def check_layout(layout, tech):
+    """Verdict for every marked cell of a layout, as (cell name, reason or None)."""
+    if tech.units(tech.dbu) != 1 or abs(layout.dbu - tech.dbu) > 1e-12:
+        raise RingError(f"database unit {layout.dbu} um, expected {tech.dbu} um")
+    results = []
+    for cell in layout.each_cell():
+        if block_kind(cell, tech) is not None:
+            results.append((cell.name, check_block(cell, tech)))
+    if not results:
+        raise RingError("no cell is marked as a block")
+    return results
