@@ -37,7 +37,7 @@ include make/netlist.mk
 
 venv: $(VENV)
 
-$(VENV): pyproject.toml
+$(VENV):
 	$(PYTHON) -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet --upgrade pip
 	$(VENV)/bin/pip install --quiet -e '.[test]'
@@ -51,6 +51,7 @@ check: test signoff
 
 test: wake_drv
 	$(PY) -m pytest -q tests
+	$(PY) -m witrail check-rings $(GDS)/wake_ls.gds
 
 # Both configurations run even when the first one fails, and the target fails
 # when either verdict is FAIL or ERROR (exit 1 or 2).
