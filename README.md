@@ -46,6 +46,22 @@ and one Metal1 strip per diffusion. Gate contacts and straps are drawn by the
 cell that places the device, so the device cell stays comparable with the
 SG13_dev PCell of the same w, l and ng.
 
+A guard ring is added around the top cell of a GDS with the ring command, and
+the result is marked as a block of that ring's kind.
+
+    python -m witrail ring --kind ptap --around build/pair.gds
+
+The project's own layout rule requires that every cell marked as a block is
+enclosed by a closed, contacted ring of its kind: an Activ ring with one
+opening, covered by Metal1, with contacts along every side of the opening,
+with its implant (ptap) or well (ntap), and with every other Activ, GatPoly,
+Cont and, for ptap, NWell shape inside the opening. It is checked by
+
+    python -m witrail check-rings build/gds/wake_ls.gds
+
+which prints one line per block and exits non-zero when a block is not
+enclosed or when the GDS holds no block. `make check` runs it on wake_ls.
+
 ## 4 Layout
 
 | Folder | Contents |
