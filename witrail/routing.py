@@ -159,28 +159,7 @@ def strap(layout, tech, mos, name=None):
     cell.insert(db.CellInstArray(mos.cell.cell_index(), db.Trans()))
     gates, strips = mos.gates, mos.strips
     activ = db.Region(mos.cell.begin_shapes_rec(layout.layer(*tech.layer("Activ")))).bbox()
-
-    # gate bar, taller than one contact so that the Metal1 over it keeps
-    # the Metal1 space to the strips and still lands a Via1
-    cut = unit("Cnt_a")
-    poly_over = unit("Cnt_d")
-    metal_over = unit("M1_c1") + tech.units(0.02)
-    bar_bottom = gates[0].top
-    bar_top = bar_bottom + cut + 2 * poly_over + tech.units(0.08)
-    left, right = gates[0].left, gates[-1].right
-    minimum = cut + 2 * metal_over + tech.units(0.02)
-    if right - left < minimum:
-        middle = (left + right) // 2
-        grid = tech.units(tech.grid)
-        left = (middle - minimum // 2) // grid * grid
-        right = left + minimum
-    rect(cell, tech, "GatPoly", db.Box(left, bar_bottom, right, bar_top))
-    cut_row = db.Box(left + poly_over, bar_top - poly_over - cut, right - poly_over, bar_top - poly_over)
-    cuts = cut_fill(cell, tech, "Cont", cut_row, "Cnt_a", "Cnt_b")
-    span = db.Box()
-    for box in cuts:
-        span += box
-    gate = rect(cell, tech, "Metal1", span.enlarged(metal_over, metal_over))
+    gate = gate_bar(cell, tech, gates[0].left, gates[-1].right, gates[0].top)
 
     # source bus below the channel
     bus_height = tech.units(0.3)
@@ -198,6 +177,47 @@ def strap(layout, tech, mos, name=None):
         upper += box
     drain = rect(cell, tech, "Metal2", upper)
     return cell, {"G": gate, "S": source, "D": drain, "activ": activ}
+
+
+def bar_height(tech):
+    """Height (dbu) of the poly bar that gate_bar draws."""
+    return tech.units(tech.rule("Cnt_a")) + 2 * tech.units(tech.rule("Cnt_d")) + tech.units(0.08)
+
+
+def gate_bar(cell, tech, left, right, bottom, grow="both"):
+    """Poly bar over the gate ends from left to right (dbu), contacted on top.
+
+    The bar is taller than one contact so that the Metal1 over it keeps the
+    Metal1 space to the strips and still lands a Via1. A bar narrower than
+    one landing grows about its middle, or only towards grow ("left" or
+    "right") when a neighbouring bar sits on the other side. Returns the
+    Metal1 over the contacts.
+    """
+    unit = lambda key: tech.units(tech.rule(key))
+    cut = unit("Cnt_a")
+    poly_over = unit("Cnt_d")
+    metal_over = unit("M1_c1") + tech.units(0.02)
+    top = bottom + bar_height(tech)
+    minimum = cut + 2 * metal_over + tech.units(0.02)
+    if right - left < minimum:
+        grid = tech.units(tech.grid)
+        if grow == "left":
+            left = right - minimum
+        elif grow == "right":
+            right = left + minimum
+        elif grow == "both":
+            middle = (left + right) // 2
+            left = (middle - minimum // 2) // grid * grid
+            right = left + minimum
+        else:
+            raise RoutingError(f"{cell.name}: a gate bar grows left, right or both, not {grow!r}")
+    rect(cell, tech, "GatPoly", db.Box(left, bottom, right, top))
+    cut_row = db.Box(left + poly_over, top - poly_over - cut, right - poly_over, top - poly_over)
+    cuts = cut_fill(cell, tech, "Cont", cut_row, "Cnt_a", "Cnt_b")
+    span = db.Box()
+    for box in cuts:
+        span += box
+    return rect(cell, tech, "Metal1", span.enlarged(metal_over, metal_over))
 
 
 def stack(cell, tech, x, y, low, high):
