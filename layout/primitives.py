@@ -13,8 +13,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from witrail import tech as technology
 from witrail.cli import write_gds
 from witrail.devices import Mos
-from witrail.rings import GuardRing, around
-from witrail.routing import label, strap
+from witrail.placement import RAIL, Array, Mirror, Pair
+from witrail.rings import GuardRing, around, inner_edge, layer_box
+from witrail.routing import label, rect, strap, via
 
 
 # ------------------------------------------------------------------------------
@@ -76,9 +77,55 @@ def ring_sample(tech, layout, name):
     return top
 
 
+def placed_sample(tech, layout, name, primitive):
+    """A Pair, Mirror or Array in its ring(s), each net labelled on its track.
+
+    The dummy rail runs out on Metal2 to the inner ring, so the dummies sit
+    on the bulk.
+    """
+    top = layout.create_cell(name)
+    body = primitive.draw(layout, f"{name}_body")
+    top.insert(db.CellInstArray(body.cell_index(), db.Trans()))
+    for net, box in primitive.pins.items():
+        if net != RAIL:
+            label(top, tech, 2, net, box)
+
+    kind = "ntap" if primitive.kind == "p" else "ptap"
+    inner = inner_edge(tech, layout, top, kind)
+    for metal in ("Metal2", "Metal3"):
+        inner += layer_box(layout, top, tech, metal)
+    ring = GuardRing(tech, kind, inner)
+    ring.draw(top)
+    label(top, tech, 1, "B", band(tech, ring))
+    if RAIL in primitive.pins:
+        tie_rail(tech, top, primitive.pins[RAIL], ring)
+
+    if primitive.kind == "p":
+        outer = around(tech, layout, top, "ptap")
+        outer.draw(top)
+        label(top, tech, 1, "VSS", band(tech, outer))
+    return top
+
+
+def tie_rail(tech, cell, track, ring):
+    """Metal2 from a track to the ring's left side, and a Via1 down onto it."""
+    x = (ring.outer.left + ring.inner.left) // 2
+    y = track.center().y
+    rect(cell, tech, "Metal2", db.Box(x, track.bottom, track.left, track.top))
+    via(cell, tech, 1, x, y)
+
+
 SAMPLES = {
     "sample_nmos": ("sg13_lv_nmos", 2.0, 0.13, 4),
     "sample_pmos": ("sg13_lv_pmos", 3.0, 0.13, 3),
+}
+
+PLACED = {
+    "sample_pair_inter":    lambda tech: Pair(tech, "sg13_lv_nmos", 2.0, 0.13, 4, "interdigitated"),
+    "sample_pair_centroid": lambda tech: Pair(tech, "sg13_lv_pmos", 2.0, 0.13, 4, "centroid"),
+    "sample_mirror":        lambda tech: Mirror(tech, "sg13_lv_nmos", 1.0, 0.5, 2, "1:4"),
+    "sample_array":         lambda tech: Array(tech, "sg13_lv_pmos", 1.0, 0.13, 2, rows=2, columns=4,
+                                               pattern=["ABBA", "BAAB"]),
 }
 
 
@@ -94,6 +141,10 @@ def build(out_dir):
     layout = db.Layout()
     layout.dbu = tech.dbu
     write(tech, layout, ring_sample(tech, layout, "sample_ring"), out_dir)
+    for name, primitive in PLACED.items():
+        layout = db.Layout()
+        layout.dbu = tech.dbu
+        write(tech, layout, placed_sample(tech, layout, name, primitive(tech)), out_dir)
 
 
 def write(tech, layout, top, out_dir):
