@@ -72,8 +72,7 @@ def test_configuration_run(placement_result):
 
 def test_configurations_cover():
     plain = Counter(config["primitive"] for config in CONFIGS if "perturb" not in config)
-    assert plain == {"pair": plain["pair"], "mirror": plain["mirror"], "array": plain["array"]}
-    assert min(plain.values()) >= 4
+    assert set(plain) == {"pair", "mirror", "array"} and min(plain.values()) >= 4
     for primitive in ("pair", "mirror", "array"):
         own = [config for config in CONFIGS if config["primitive"] == primitive]
         assert {config["dev"] for config in own} == {"sg13_lv_nmos", "sg13_lv_pmos"}
