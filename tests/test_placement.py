@@ -3,15 +3,12 @@
 # ==============================================================================
 
 import json
-import os
-import shutil
-import subprocess
 from collections import Counter
 
 import klayout.db as db
 import pytest
 
-from conftest import CASES, ROOT, kit_root
+from conftest import CASES, pending_rows, run_klayout
 from witrail import xor_placement_run
 from witrail.placement import DUMMY, RAIL, Array, Mirror, Pair, PlacementError
 from witrail.xor import DEVICE_LAYERS, XorError, compare
@@ -19,7 +16,6 @@ from witrail.xor_placement_run import config_name, read_configurations
 
 CONFIGURATIONS = CASES / "xor_placement.json"
 CONFIGS        = read_configurations(CONFIGURATIONS)
-TIMEOUT        = 300
 
 
 # ------------------------------------------------------------------------------
@@ -28,22 +24,7 @@ TIMEOUT        = 300
 
 def run_configurations(path, result_path):
     """Run one configuration file in klayout with the kit's PCells; the result, read back."""
-    if shutil.which("klayout") is None:
-        pytest.fail("klayout is not on PATH")
-    environment = dict(os.environ, KLAYOUT_PATH=str(kit_root() / "libs.tech" / "klayout"))
-    command = ["klayout", "-zz", "-rd", f"root={ROOT}", "-rd", f"configurations={path}",
-               "-rd", f"result={result_path}", "-r", str(ROOT / "witrail" / "xor_placement_run.py")]
-    try:
-        run = subprocess.run(command, env=environment, capture_output=True, text=True, timeout=TIMEOUT)
-    except subprocess.TimeoutExpired:
-        pytest.fail(f"klayout did not finish {path.name} within {TIMEOUT} s")
-    if not result_path.exists():
-        pytest.fail(f"klayout wrote no result (exit {run.returncode}):\n{run.stdout}\n{run.stderr}")
-
-    result = json.loads(result_path.read_text())
-    result["returncode"] = run.returncode
-    result["log"] = run.stdout + run.stderr
-    return result
+    return run_klayout("xor_placement_run.py", {"configurations": path}, result_path)
 
 
 @pytest.fixture(scope="session")
@@ -102,9 +83,7 @@ def test_configuration(placement_result, config):
         assert record["xor"]["GatPoly"] > 0 and record["xor"]["Cont"] > 0
     elif config.get("miss"):
         assert any(record["xor"].values()), f"{config['miss']} is listed but the XOR is empty"
-        rows = [line.split()[0] for line in (ROOT / "signoff" / "pending").read_text().splitlines()
-                if line.strip() and not line.startswith("#")]
-        assert config["miss"] in rows, f"{config['miss']} is not in signoff/pending"
+        assert config["miss"] in pending_rows(), f"{config['miss']} is not in signoff/pending"
     else:
         assert record["xor"] == dict.fromkeys(DEVICE_LAYERS, 0)
 

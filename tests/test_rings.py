@@ -8,7 +8,7 @@ import pytest
 from witrail import cli
 from witrail import tech as technology
 from witrail.devices import Mos
-from witrail.rings import (GuardRing, RingError, around, block_kind, check_block, check_layout,
+from witrail.rings import (GuardRing, RingError, block_kind, check_block, check_layout,
                            flat, inner_edge, mark_block)
 from witrail.routing import strap
 

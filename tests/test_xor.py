@@ -3,14 +3,11 @@
 # ==============================================================================
 
 import json
-import os
-import shutil
-import subprocess
 
 import klayout.db as db
 import pytest
 
-from conftest import CASES, ROOT, kit_root
+from conftest import CASES, pending_rows, run_klayout
 from witrail import xor_run
 from witrail.devices import Mos
 from witrail.tech import Tech, TechError
@@ -19,7 +16,6 @@ from witrail.xor_run import point_name, read_grid
 
 GRID    = CASES / "xor_mos.json"
 POINTS  = read_grid(GRID)
-TIMEOUT = 300
 
 
 # ------------------------------------------------------------------------------
@@ -27,23 +23,8 @@ TIMEOUT = 300
 # ------------------------------------------------------------------------------
 
 def run_grid(grid, result_path):
-    """Run one grid in klayout with the kit's PCells; the result file, read back."""
-    if shutil.which("klayout") is None:
-        pytest.fail("klayout is not on PATH")
-    environment = dict(os.environ, KLAYOUT_PATH=str(kit_root() / "libs.tech" / "klayout"))
-    command = ["klayout", "-zz", "-rd", f"root={ROOT}", "-rd", f"grid={grid}",
-               "-rd", f"result={result_path}", "-r", str(ROOT / "witrail" / "xor_run.py")]
-    try:
-        run = subprocess.run(command, env=environment, capture_output=True, text=True, timeout=TIMEOUT)
-    except subprocess.TimeoutExpired:
-        pytest.fail(f"klayout did not finish {grid.name} within {TIMEOUT} s")
-    if not result_path.exists():
-        pytest.fail(f"klayout wrote no result (exit {run.returncode}):\n{run.stdout}\n{run.stderr}")
-
-    result = json.loads(result_path.read_text())
-    result["returncode"] = run.returncode
-    result["log"] = run.stdout + run.stderr
-    return result
+    """Run one grid in klayout with the kit's PCells; the result, read back."""
+    return run_klayout("xor_run.py", {"grid": grid}, result_path)
 
 
 @pytest.fixture(scope="session")
@@ -77,9 +58,7 @@ def test_grid_point(grid_result, point):
 
     if point.get("miss"):
         assert any(record["xor"].values()), f"{point['miss']} is listed but the XOR is empty"
-        rows = [line.split()[0] for line in (ROOT / "signoff" / "pending").read_text().splitlines()
-                if line.strip() and not line.startswith("#")]
-        assert point["miss"] in rows, f"{point['miss']} is not in signoff/pending"
+        assert point["miss"] in pending_rows(), f"{point['miss']} is not in signoff/pending"
     else:
         assert record["xor"] == dict.fromkeys(DEVICE_LAYERS, 0)
 

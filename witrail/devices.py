@@ -100,7 +100,6 @@ class Mos:
             return existing
 
         cut = tech.rule("Cnt_a")
-        cut_space = tech.rule("Cnt_b")
         activ_over_cut = tech.rule("Cnt_c")
         cut_to_gate = tech.rule("Cnt_f")
         endcap = tech.rule("Gat_c")

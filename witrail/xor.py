@@ -4,6 +4,8 @@
 
 import json
 import sys
+import traceback
+from pathlib import Path
 
 import klayout.db as db
 
@@ -47,3 +49,52 @@ def pcell(layout, device, parameters):
     if cell is None:
         raise XorError(f"{PCELL_LIBRARY} has no PCell '{device}'")
     return cell
+
+
+def run_cases(header, read, name_of, measure, expected, load, result_path, kind="points"):
+    """Measure every case and write the result file; True when all went as expected.
+
+    read() gives the cases and load() the technology; both run inside the
+    guard, so that an unreadable case file or kit becomes an error in the
+    result instead of a crash without one.
+    """
+    result = dict(header, library=PCELL_LIBRARY, layers=list(DEVICE_LAYERS), area_unit="dbu^2",
+                  errors=[])
+    result[kind] = []
+
+    try:
+        cases = read()
+        tech = load()
+        if db.Library.library_by_name(PCELL_LIBRARY) is None:
+            raise XorError(f"PCell library {PCELL_LIBRARY} is not loaded (is KLAYOUT_PATH set?)")
+    except Exception as error:
+        cases = []
+        result["errors"].append(f"{type(error).__name__}: {error}")
+
+    for case in cases:
+        try:
+            record = measure(tech, case)
+        except Exception as error:
+            record = {"name": name_of(case), **case, "status": "error",
+                      "error": f"{type(error).__name__}: {error}"}
+            result["errors"].append(f"{record['name']}: {record['error']}")
+            traceback.print_exc()
+        result[kind].append(record)
+
+    unexpected = [record["name"] for record in result[kind] if not expected(record)]
+    result["status"] = "fail" if result["errors"] or unexpected else "pass"
+    result["unexpected"] = unexpected
+
+    Path(result_path).parent.mkdir(parents=True, exist_ok=True)
+    with open(result_path, "w") as handle:
+        json.dump(result, handle, indent=2)
+        handle.write("\n")
+
+    width = max([len(record["name"]) for record in result[kind]] + [20])
+    for record in result[kind]:
+        print(f"{record['name']:{width}s} {record['status']:8s} {record.get('miss', '')}")
+    for error in result["errors"]:
+        print(f"error: {error}", file=sys.stderr)
+    print(f"{result['status']}: {len(result[kind])} {kind}, {len(unexpected)} unexpected, "
+          f"{len(result['errors'])} errors")
+    return result["status"] == "pass"

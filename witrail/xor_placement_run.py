@@ -4,7 +4,6 @@
 
 import json
 import sys
-import traceback
 from pathlib import Path
 
 # KLayout's own Python ignores PYTHONPATH, so the script puts the repository on
@@ -18,7 +17,7 @@ import klayout.db as db
 from witrail import tech as technology
 from witrail.devices import DEVICES, micron_text
 from witrail.placement import Array, Mirror, Pair
-from witrail.xor import DEVICE_LAYERS, PCELL_LIBRARY, XorError, compare, pcell
+from witrail.xor import XorError, compare, pcell, run_cases
 from witrail.xor_run import BODY, DRAWN, PCELLS, areas, new_layout
 
 PRIMITIVES = {
@@ -204,51 +203,9 @@ def expected(record):
 
 def run(config_path, result_path, kit=technology.KIT):
     """Measure every configuration and write the result; True when all went as expected."""
-    result = {
-        "configurations": str(config_path),
-        "kit":            kit,
-        "library":        PCELL_LIBRARY,
-        "layers":         list(DEVICE_LAYERS),
-        "area_unit":      "dbu^2",
-        "errors":         [],
-        "results":        [],
-    }
-
-    try:
-        configs = read_configurations(config_path)
-        tech = technology.load(kit)
-        if db.Library.library_by_name(PCELL_LIBRARY) is None:
-            raise XorError(f"PCell library {PCELL_LIBRARY} is not loaded (is KLAYOUT_PATH set?)")
-    except Exception as error:
-        configs = []
-        result["errors"].append(f"{type(error).__name__}: {error}")
-
-    for config in configs:
-        try:
-            record = measure(tech, config)
-        except Exception as error:
-            record = {"name": config_name(config), **config, "status": "error",
-                      "error": f"{type(error).__name__}: {error}"}
-            result["errors"].append(f"{record['name']}: {record['error']}")
-            traceback.print_exc()
-        result["results"].append(record)
-
-    unexpected = [record["name"] for record in result["results"] if not expected(record)]
-    result["status"] = "fail" if result["errors"] or unexpected else "pass"
-    result["unexpected"] = unexpected
-
-    Path(result_path).parent.mkdir(parents=True, exist_ok=True)
-    with open(result_path, "w") as handle:
-        json.dump(result, handle, indent=2)
-        handle.write("\n")
-
-    for record in result["results"]:
-        print(f"{record['name']:64s} {record['status']:8s} {record.get('miss', '')}")
-    for error in result["errors"]:
-        print(f"error: {error}", file=sys.stderr)
-    print(f"{result['status']}: {len(result['results'])} configurations, {len(unexpected)} unexpected, "
-          f"{len(result['errors'])} errors")
-    return result["status"] == "pass"
+    header = {"configurations": str(config_path), "kit": kit}
+    return run_cases(header, lambda: read_configurations(config_path), config_name, measure, expected,
+                     lambda: technology.load(kit), result_path, "results")
 
 
 # Run as

@@ -4,7 +4,6 @@
 
 import json
 import sys
-import traceback
 from pathlib import Path
 
 # KLayout's own Python ignores PYTHONPATH, so the script puts the repository on
@@ -17,7 +16,7 @@ import klayout.db as db
 
 from witrail import tech as technology
 from witrail.devices import DEVICES, Mos, micron_text
-from witrail.xor import DEVICE_LAYERS, PCELL_LIBRARY, XorError, compare, layer_region, pcell
+from witrail.xor import DEVICE_LAYERS, XorError, compare, layer_region, pcell, run_cases
 
 PCELLS = {
     "sg13_lv_nmos": "nmos",
@@ -134,51 +133,9 @@ def expected(record):
 
 def run(grid_path, result_path, kit=technology.KIT):
     """Measure every grid point and write the result; True when all went as expected."""
-    result = {
-        "grid":      str(grid_path),
-        "kit":       kit,
-        "library":   PCELL_LIBRARY,
-        "layers":    list(DEVICE_LAYERS),
-        "area_unit": "dbu^2",
-        "errors":    [],
-        "points":    [],
-    }
-
-    try:
-        points = read_grid(grid_path)
-        tech = technology.load(kit)
-        if db.Library.library_by_name(PCELL_LIBRARY) is None:
-            raise XorError(f"PCell library {PCELL_LIBRARY} is not loaded (is KLAYOUT_PATH set?)")
-    except Exception as error:
-        points = []
-        result["errors"].append(f"{type(error).__name__}: {error}")
-
-    for point in points:
-        try:
-            record = measure(tech, point)
-        except Exception as error:
-            record = {"name": point_name(point), **point, "status": "error",
-                      "error": f"{type(error).__name__}: {error}"}
-            result["errors"].append(f"{record['name']}: {record['error']}")
-            traceback.print_exc()
-        result["points"].append(record)
-
-    unexpected = [record["name"] for record in result["points"] if not expected(record)]
-    result["status"] = "fail" if result["errors"] or unexpected else "pass"
-    result["unexpected"] = unexpected
-
-    Path(result_path).parent.mkdir(parents=True, exist_ok=True)
-    with open(result_path, "w") as handle:
-        json.dump(result, handle, indent=2)
-        handle.write("\n")
-
-    for record in result["points"]:
-        print(f"{record['name']:40s} {record['status']:8s} {record.get('miss', '')}")
-    for error in result["errors"]:
-        print(f"error: {error}", file=sys.stderr)
-    print(f"{result['status']}: {len(result['points'])} points, {len(unexpected)} unexpected, "
-          f"{len(result['errors'])} errors")
-    return result["status"] == "pass"
+    header = {"grid": str(grid_path), "kit": kit}
+    return run_cases(header, lambda: read_grid(grid_path), point_name, measure, expected,
+                     lambda: technology.load(kit), result_path, "points")
 
 
 # Run as
