@@ -17,8 +17,8 @@ import klayout.db as db
 from witrail import tech as technology
 from witrail.devices import DEVICES, micron_text
 from witrail.placement import Array, Mirror, Pair
-from witrail.xor import XorError, compare, pcell, run_cases
-from witrail.xor_run import BODY, DRAWN, PCELLS, areas, new_layout
+from witrail.xor import XorError, pcell, run_cases
+from witrail.xor_run import PCELLS, judge, new_layout
 
 PRIMITIVES = {
     "pair":   (Pair,   {"pattern", "units"}),
@@ -175,20 +175,7 @@ def measure(tech, config):
 
     record["islands"] = len(primitive.placements)
     record["fingers"] = dict(sorted(primitive.fingers.items()))
-    record["witrail"] = areas(tech, own_layout, own)
-    record["pcell"] = areas(tech, kit_layout, kit)
-    for side in ("witrail", "pcell"):
-        empty = [name for name in BODY if not record[side][name]]
-        if empty:
-            raise XorError(f"the {side} drawing has no {', '.join(empty)}")
-    empty = [name for name in DRAWN[DEVICES[config["dev"]]]
-             if not record["witrail"][name] and not record["pcell"][name]]
-    if empty:
-        raise XorError(f"neither drawing has {', '.join(empty)}")
-
-    record["xor"] = compare(tech, own_layout, own, kit_layout, kit)
-    record["status"] = "differs" if any(record["xor"].values()) else "equal"
-    return record
+    return judge(tech, record, config["dev"], own_layout, own, kit_layout, kit)
 
 
 # ------------------------------------------------------------------------------

@@ -107,13 +107,18 @@ def measure(tech, point):
     parameters = {"w": f"{point['w']:g}u", "l": f"{point['l']:g}u", "ng": str(point["nf"])}
     kit = pcell(kit_layout, PCELLS[point["dev"]], parameters)
 
+    return judge(tech, record, point["dev"], own_layout, own, kit_layout, kit)
+
+
+def judge(tech, record, dev, own_layout, own, kit_layout, kit):
+    """Fill in the areas and the XOR of one comparison; empty drawings are errors."""
     record["witrail"] = areas(tech, own_layout, own)
     record["pcell"] = areas(tech, kit_layout, kit)
     for side in ("witrail", "pcell"):
         empty = [name for name in BODY if not record[side][name]]
         if empty:
             raise XorError(f"the {side} drawing has no {', '.join(empty)}")
-    empty = [name for name in DRAWN[DEVICES[point["dev"]]]
+    empty = [name for name in DRAWN[DEVICES[dev]]
              if not record["witrail"][name] and not record["pcell"][name]]
     if empty:
         raise XorError(f"neither drawing has {', '.join(empty)}")
