@@ -1,0 +1,136 @@
+* wake_drv pulse bench
+* ==============================================================================
+*  pulse.sp   one gating pulse through wake_drv into cload
+* ==============================================================================
+
+* ------------------------------------------------------------------------------
+*  Timing
+* ------------------------------------------------------------------------------
+
+.param t_on   = 1n
+.param t_stop = 8n
+.param period = 1u
+
+* ------------------------------------------------------------------------------
+*  Supplies, stimulus and load
+* ------------------------------------------------------------------------------
+
+VVDDH VDDH 0 {vdd}
+VVDDL VDDL 0 {vddl}
+VVSS  VSS  0 0
+
+VIN   IN   0 PULSE(0 {vddl} {t_on} {tin} {tin} {width - tin} {period})
+CLOAD OUT  0 {cload}
+
+Xdut IN OUT VDDL VDDH VSS wake_drv
+
+.save v(in) v(out) v(vddh) v(vddl) i(vvddh) i(vvddl)
+.tran 10p {t_stop}
+
+.control
+run
+
+* ------------------------------------------------------------------------------
+*  Levels and windows
+* ------------------------------------------------------------------------------
+
+* Braced parameters are not evaluated in this block, so the levels and the
+* start of the pulse are read back from the sources themselves.
+let vddh_level = @vvddh[dc]
+let vddl_level = @vvddl[dc]
+let stimulus   = @vin[pulse]
+let t_start    = stimulus[2]
+let t_end      = time[length(time) - 1]
+
+let in_half    = 0.5 * vddl_level
+let out_half   = 0.5 * vddh_level
+let out_low    = 0.1 * vddh_level
+let out_high   = 0.9 * vddh_level
+
+meas tran in_rise when v(in)=$&in_half rise=1
+meas tran in_fall when v(in)=$&in_half fall=1
+
+* The pulse window stays open for 3 ns after IN falls, the most delay that
+* the specification allows, so that a slow but legal OUT still converts.
+let late = in_fall + 3n
+
+* ------------------------------------------------------------------------------
+*  Conversion
+* ------------------------------------------------------------------------------
+
+meas tran out_before max v(out) from=0 to=$&in_rise
+meas tran out_during max v(out) from=$&in_rise to=$&late
+meas tran out_after  min v(out) from=$&late to=$&t_end
+
+let converted = (out_before lt out_low) and (out_during gt out_high) and (out_after lt out_low)
+print converted
+
+* ------------------------------------------------------------------------------
+*  OUT crossings
+* ------------------------------------------------------------------------------
+
+* A measure that finds nothing leaves its vector as it was, so each one is
+* preset to -1 and a crossing counts only when it is positive.
+let out_rise      = -1
+let out_fall      = -1
+let out_rise_low  = -1
+let out_rise_high = -1
+let out_fall_high = -1
+let out_fall_low  = -1
+
+meas tran out_rise      when v(out)=$&out_half rise=1
+meas tran out_fall      when v(out)=$&out_half fall=1
+meas tran out_rise_low  when v(out)=$&out_low  rise=1
+meas tran out_rise_high when v(out)=$&out_high rise=1
+meas tran out_fall_high when v(out)=$&out_high fall=1
+meas tran out_fall_low  when v(out)=$&out_low  fall=1
+
+* ------------------------------------------------------------------------------
+*  Delay, width and edge
+* ------------------------------------------------------------------------------
+
+if (out_rise gt 0) and (out_fall gt 0)
+  let delay_rise = out_rise - in_rise
+  let delay_fall = out_fall - in_fall
+  if delay_rise gt delay_fall
+    let delay_ns = 1e9 * delay_rise
+  else
+    let delay_ns = 1e9 * delay_fall
+  end
+  let width_error_ps = 1e12 * abs((out_fall - out_rise) - (in_fall - in_rise))
+  print delay_ns width_error_ps
+
+  if (out_rise_low gt 0) and (out_rise_high gt 0) and (out_fall_high gt 0) and (out_fall_low gt 0)
+    let rise_time = out_rise_high - out_rise_low
+    let fall_time = out_fall_low - out_fall_high
+    if rise_time gt fall_time
+      let edge_ps = 1e12 * rise_time
+    else
+      let edge_ps = 1e12 * fall_time
+    end
+    print edge_ps
+  end
+end
+
+* ------------------------------------------------------------------------------
+*  Energy
+* ------------------------------------------------------------------------------
+
+* Source currents are negative while they deliver, hence the leading minus.
+meas tran charge_vddh integ i(vvddh) from=$&t_start to=$&t_end
+meas tran charge_vddl integ i(vvddl) from=$&t_start to=$&t_end
+meas tran idle_vddh   avg   i(vvddh) from=0 to=$&t_start
+meas tran idle_vddl   avg   i(vvddl) from=0 to=$&t_start
+
+let window    = t_end - t_start
+let energy_pj = -1e12 * (vddh_level * (charge_vddh - idle_vddh * window) + vddl_level * (charge_vddl - idle_vddl * window))
+print energy_pj
+
+* ------------------------------------------------------------------------------
+*  Waveform for the post script
+* ------------------------------------------------------------------------------
+
+write pulse.raw v(in) v(out) v(vddh) v(vddl)
+quit
+.endc
+.end
