@@ -432,7 +432,7 @@ def test_energy_leaves_out_the_first_gate():
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_slower_chain_delay_and_edge_in_either_order(order):
-    results = {"rise": [sizing.StageResult("fall", 100, 50, 80, 78)],
-               "fall": [sizing.StageResult("rise", 100, 60, 90, 75)]}
+    results = {"rise": [sizing.StageResult("fall", 100, 50, 80, 78, False)],
+               "fall": [sizing.StageResult("rise", 100, 60, 90, 75, False)]}
     results = dict(list(results.items())[::order])
     assert sizing.chain_totals(results) == (("fall", 60), ("rise", 78))

@@ -390,6 +390,7 @@ class StageResult:
     delay: float
     ramp: float
     edge: float
+    slow: bool
 
 
 def predict_chain(chain, fits, tau_in, load):
@@ -403,7 +404,9 @@ def predict_chain(chain, fits, tau_in, load):
             fit = fits[kind]
             stage_load = load if index == len(chain) - 1 else chain[index + 1].scale * fit.gate_cap
             delay_ps, out_ramp = fit.predict(ramp, stage_load, stage.drive(kind), stage.scale)
-            rows.append(StageResult(kind, ramp, delay_ps, out_ramp, fit.edge(out_ramp)))
+            step, miller = fit.stage(stage.drive(kind), stage.scale, stage_load)
+            slow = ramp > slow_limit(fit.vt, step, miller)
+            rows.append(StageResult(kind, ramp, delay_ps, out_ramp, fit.edge(out_ramp), slow))
             ramp = out_ramp
             kind = "rise" if kind == "fall" else "fall"
         results[edge] = rows

@@ -173,11 +173,11 @@ def _chain_body(chain, load):
     return lines + [f"CLOAD n{len(chain)} 0 {load}f"]
 
 
-def chain_deck(chain, corner):
+def chain_deck(chain, corner, ramp=CHAIN_RAMP):
     count = len(chain)
-    stop = _stop(CHAIN_RAMP)
-    lines = _header(f"driver chain, {corner.name}", corner)
-    lines += [_pulse(corner.vdd, CHAIN_RAMP).replace("VIN in", "VIN n0")] + _chain_body(chain, CHAIN_LOAD)
+    stop = _stop(ramp)
+    lines = _header(f"driver chain, {corner.name}, input ramp {ramp} ps", corner)
+    lines += [_pulse(corner.vdd, ramp).replace("VIN in", "VIN n0")] + _chain_body(chain, CHAIN_LOAD)
     lines += [f".tran {STEP_PS}p {stop}p 0 {STEP_PS}p", ".save " + " ".join(f"v(n{i})" for i in range(count + 1))]
     for name in chain_measures(count):
         node, edge, percent = name.split("_")
@@ -407,20 +407,21 @@ def report_chain(chain, corner_runs, models):
         rows = []
         for edge in ("rise", "fall"):
             for index, (model_row, sim_row) in enumerate(zip(predicted[edge], measured[edge][0]), 1):
-                rows.append((f"IN {edge}", str(index), model_row.kind, f"{model_row.delay:.1f}",
+                rows.append((f"IN {edge}", str(index), model_row.kind, "slow" if model_row.slow else "fast",
+                             f"{model_row.tau_in:.1f}", f"{model_row.delay:.1f}",
                              f"{sim_row[0]:.1f}", f"{100 * (model_row.delay / sim_row[0] - 1):+.0f}",
                              f"{model_row.ramp:.1f}", f"{sim_row[1]:.1f}",
                              f"{100 * (model_row.ramp / sim_row[1] - 1):+.0f}"))
             model_total = sum(row.delay for row in predicted[edge])
             sim_total = sum(row[0] for row in measured[edge][0])
-            rows.append((f"IN {edge}", "all", "", f"{model_total:.1f}", f"{sim_total:.1f}",
+            rows.append((f"IN {edge}", "all", "", "", "", f"{model_total:.1f}", f"{sim_total:.1f}",
                          f"{100 * (model_total / sim_total - 1):+.0f}", "", "", ""))
             summary.append((name, edge, model_total, sim_total,
                             predicted[edge][-1].edge, measured[edge][1]))
         table(f"Chain per stage, {name} ({corner.section}, {corner.temperature} C, {corner.vdd} V), "
               f"input ramp {CHAIN_RAMP} ps, load {CHAIN_LOAD} fF; ramps 20 to 80 % extended to full swing",
-              ("edge", "stage", "output", "model ps", "ngspice ps", "error %", "model ramp", "ngspice ramp",
-               "error %"), rows)
+              ("edge", "stage", "output", "input", "model tau_in", "model ps", "ngspice ps", "error %",
+               "model ramp", "ngspice ramp", "error %"), rows)
     table("Chain delay and OUT 10 to 90 % edge, model and ngspice",
           ("corner", "edge", "model delay ps", "ngspice delay ps", "model edge ps", "ngspice edge ps"),
           [(name, f"IN {edge}", f"{model_delay:.0f}", f"{sim_delay:.0f}", f"{model_edge:.0f}", f"{sim_edge:.0f}")
@@ -462,6 +463,24 @@ def report_slow(runs, fits):
     table(f"Slower input edge, unit inverter with a fan-out of {SLOW_FANOUT}, tt (27 C, {corner.vdd} V)",
           ("output", "input ramp ps", "model delay ps", "ngspice delay ps", "model ramp ps",
            "ngspice ramp ps"), rows)
+
+
+def report_slow_chain(chain, runs, models):
+    corner = CORNERS["tt"]
+    rows = []
+    for ramp in (CHAIN_RAMP,) + SLOW_RAMPS:
+        name = "chosen_tt" if ramp == CHAIN_RAMP else f"chosen_tt_r{ramp}"
+        measured = measured_chain(runs[name].values, len(chain), corner.vdd)
+        predicted = sizing.predict_chain(chain, models.corner("tt"), ramp, CHAIN_LOAD)
+        for edge in ("rise", "fall"):
+            rows.append((f"{ramp}", f"IN {edge}", "slow" if predicted[edge][0].slow else "fast",
+                         f"{sum(row.delay for row in predicted[edge]):.0f}",
+                         f"{sum(row[0] for row in measured[edge][0]):.0f}",
+                         f"{predicted[edge][0].ramp:.0f}", f"{measured[edge][0][0][1]:.0f}",
+                         f"{predicted[edge][-1].edge:.0f}", f"{measured[edge][1]:.0f}"))
+    table(f"Slower input edge into the chosen chain, tt (27 C, {corner.vdd} V), load {CHAIN_LOAD} fF",
+          ("input ramp ps", "edge", "stage 1 input", "model delay ps", "ngspice delay ps", "model ramp 1 ps",
+           "ngspice ramp 1 ps", "model OUT edge ps", "ngspice OUT edge ps"), rows)
 
 
 # ==============================================================================
@@ -558,6 +577,8 @@ def study(options, kit_root):
         runs += [Run(f"{label}_{name}", chain_deck(chain, corner), chain_measures(len(chain)))
                  for name, corner in CORNERS.items()]
         runs.append(Run(f"{label}_energy", chain_energy_deck(chain, ENERGY_CORNER), ("supply",)))
+        runs += [Run(f"{label}_tt_r{ramp}", chain_deck(chain, CORNERS["tt"], ramp), chain_measures(len(chain)))
+                 for ramp in SLOW_RAMPS if label == "chosen"]
         runs += [Run(f"{label}_idle_{corner.name}", chain_idle_deck(chain, corner), IDLE_MEASURES)
                  for corner in IDLE_CORNERS.values()]
     chain_runs = execute_all(runs, options.out, kit_root, options.jobs)
@@ -583,6 +604,7 @@ def study(options, kit_root):
           ("chain", "delay ps", "OUT 10 to 90 % ps"), rows)
 
     report_slow(done, fits)
+    report_slow_chain(chosen.chain, chain_runs, models)
 
     total = len(done) + len(chain_runs)
     if problems:
