@@ -342,13 +342,13 @@ def report_fits(fits, steps):
         step, miller = fit.stage(1.0, 1.0, load)
         factor = sizing.slope_factor(fit.vt, miller)
         rows.append((corner, kind, f"{fit.vt:.3f}", f"{fit.resistance:.3f}", f"{fit.self_cap:.2f}",
-                     f"{fit.coupling:.3f}", f"{fit.gate_cap:.2f}", f"{step:.1f}", f"{miller:.3f}",
+                     f"{fit.coupling:.3f}", f"{fit.gate_cap:.2f}", f"{fit.shape:.3f}", f"{step:.1f}", f"{miller:.3f}",
                      f"{factor:.3f}", f"{sizing.final_ramp(fit.vt, step, miller):.1f}",
                      f"{sizing.slow_limit(fit.vt, step, miller):.0f}", f"{fit.rms:.3f}",
                      f"{100 * fit.delay_error:.0f}", f"{100 * fit.ramp_error:.0f}"))
     table("Fitted parameters per kind and corner (unit inverter, 0.5/1.0 um); tHLS, CGD/CL, k, tf and the "
           "slow-input limit at a fan-out of 4",
-          ("corner", "kind", "vT", "R ps/fF", "Cself fF", "Cgd fF", "Cgate fF", "tHLS ps", "CGD/CL",
+          ("corner", "kind", "vT", "R ps/fF", "Cself fF", "Cgd fF", "Cgate fF", "shape", "tHLS ps", "CGD/CL",
            "k", "tf ps", "limit ps", "rms", "max delay %", "max ramp %"), rows)
 
     rows = []
@@ -381,6 +381,15 @@ def report_candidates(found, chosen, budgets):
     table("Best chain per stage count by the model (delay and OUT 10 to 90 % edge at ss_cold, slower edge)",
           ("stages", "final Wn/Wp um", "taper", "delay ps", "edge ps", "idle ff_hot nA", "idle tt nA",
            "energy pJ", ""), rows)
+
+    near = [candidate for candidate in found
+            if candidate.count == chosen.count and chosen.final_pmos - 8 <= candidate.final_pmos <= chosen.final_pmos + 4]
+    table(f"{chosen.count}-stage chains near the choice, by the model",
+          ("final Wn/Wp um", "taper", "delay ps", "edge ps", "idle ff_hot nA", "idle tt nA", "energy pJ", "problems"),
+          [(f"{candidate.chain[-1].nmos.width:g}/{candidate.final_pmos:g}", f"{candidate.taper:.2f}",
+            f"{candidate.delay:.0f}", f"{candidate.edge:.1f}", f"{candidate.idle_hot:.1f}",
+            f"{candidate.idle_tt:.2f}", f"{candidate.energy:.3f}", "; ".join(candidate.problems) or "none")
+           for candidate in near])
 
 
 def measured_chain(values, count, vdd):
