@@ -202,3 +202,373 @@ left to the candidate comparison.
 The figures above are nominal and on the schematic. The mismatch seeds
 (finding R6), the driver chain as the load and candidate B have not been run
 yet.
+
+2 Sizing model
+==============
+
+The driver is a chain of inverters from the shifter output to the 500 fF
+switch gate. Its stages are sized with the slow-input inverter model of the
+reference thesis ("CMOS Integrated Circuit Design for Ultra-Wideband
+Transmitters and Receivers", chapter V, section 5.1.1), whose parameters are
+fitted to short ngspice runs of a unit inverter for each device kind and
+corner. The model and the stage picker are ``witrail/sizing.py``. The command
+``make sizing`` runs the fits, picks the stages, simulates the chosen chain
+and prints the model next to ngspice. It exits with an error when a run
+fails, an output is missing or garbled, a measurement fails or a fit does not
+converge.
+
+The chosen chain has four stages, listed in the following table (produced by
+``make sizing``). Each stage is one multi-finger NMOS and one multi-finger
+PMOS at l = 0.13 um.
+
+=====  =======  =========  =======  =========  ========
+Stage  Wn (um)  NMOS       Wp (um)  PMOS       Ratio to
+                fingers             fingers    previous
+=====  =======  =========  =======  =========  ========
+1      0.5      1 x 0.50   1        1 x 1.00
+2      2        1 x 2.00   4        2 x 2.00   4.00
+3      8        4 x 2.00   16       8 x 2.00   4.00
+4      32       16 x 2.00  64       32 x 2.00  4.00
+=====  =======  =========  =======  =========  ========
+
+2.1 Equations
+-------------
+
+The equations are garbled in the text copy of the thesis. The architecture
+("witrail and the gated wake driver: architecture", section 3.3) reads them
+as follows, where vTN = VTN/VDD, tHLS is the delay for a step input, tau_in
+is the duration of the input ramp and CGDP/CL is the gate-drain coupling of
+the PMOS over the load::
+
+    tHL     = (vTN tau_in + (1 + 2 CGDP/CL) tHLS) / 2             (5-2)
+    tau_out = tHLS (1 - vTN) / (0.5 - vTN + tHL/tau_in)           (5-1)
+    1/tau_out - 1/tf = k (1/tau_in - 1/tf)                        (5-3)
+    1/tau_out - 1/tf = k^N (1/tau_in - 1/tf), N stages            (5-4)
+
+The derivation takes the pull-down current as linear in the gate overdrive,
+I = Imax (Vin - VTN)/(VDD - VTN), neglects the opposing PMOS, and keeps the
+copy's definition of tHLS as the mid-swing delay for a step input, so that
+tHLS = CL VDD/(2 Imax). A linear input ramp turns the NMOS on at vTN tau_in,
+and the output crosses VDD/2 a time s = (0.5 - vTN) tau_in + tHL later.
+
+* While the input still ramps at that moment, the current there is
+  Imax s/((1 - vTN) tau_in). Extending the slope over the full swing gives
+  tau_out = CL VDD/I = 2 tHLS (1 - vTN)/(0.5 - vTN + tHL/tau_in).
+* When the input ends first, charge balance at the output, with the
+  coupling CGD carrying the input swing onto the output (CL includes CGD),
+  gives CL VDD/2 + CGD VDD = Imax (s - (1 - vTN) tau_in/2), which is
+  tHL = vTN tau_in/2 + (1 + 2 CGD/CL) tHLS.
+* Eliminating tHL gives 1/tau_out = 1/(4 tHLS) + k/tau_in with
+  k = (1 + 2 CGD/CL)/(2 (1 - vTN)). This is equation 5-3 with
+  tf = 4 tHLS (1 - k), and N equal stages raise k to the power N.
+* The ramp form holds for tau_in above 4 k tHLS. Below that limit the input
+  ends before the output's mid-swing and the output ramp is 2 tHLS, which
+  is also the value of the ramp form at the limit.
+
+The derivation confirms the structure of the reading. It agrees with the
+reading exactly when the reading's tHLS is twice the step delay, that is the
+full-swing discharge time CL VDD/Imax. With tHLS as the copy defines it, the
+derivation puts a factor 2 in front of equation 5-1 and leaves the tHLS term
+of equation 5-2 unhalved. The copy shows a lone "2" beside the numerator of
+equation 5-1, which the reading drops, and a "2" under the bracket of
+equation 5-2 whose extent cannot be read. witrail uses the derived form. In
+the step-input runs of section 2.2 the simulated delay is 0.83 to 0.99 times
+the fitted (1 + 2 CGD/CL) tHLS. Written in the reading's form, the same fit
+carries a tHLS twice as large, about twice the simulated step delay, which
+contradicts the copy's definition.
+
+The model departs from the copy in three further points.
+
+* The fast-input branch (tau_out = 2 tHLS below the limit) is not in the
+  copy. Nearly every stage of the chosen chain runs in it at a 100 ps input
+  (section 2.4), so the chain is sized mostly by equation 5-2.
+* The copy states that k is below 1 for slow inputs. At ss_cold the fitted
+  vTN is 0.54 to 0.57 and k is 1.10 to 1.22, so equation 5-3 has no positive
+  tf there. The ramp still sharpens from stage to stage, because 1/tau_out
+  exceeds 1/tau_in by at least 1/(4 tHLS), until the input is fast.
+* The copy names the PMOS's gate-drain capacitance. The fit lumps the
+  coupling of both devices into one figure CGD per kind, and it comes out
+  small (CGD/CL of 0.028 or less at a fan-out of 4, and zero for the rising
+  output at tt), so it is not well separated from the self-loading.
+
+2.2 Fit
+-------
+
+Each fit uses 30 runs of a unit inverter (0.5 um NMOS and 1.0 um PMOS, one
+finger each) with input ramps of 25, 50, 100, 200 and 400 ps, under six
+loads: capacitors of 3, 10 and 30 fF, and the gates of inverters of 1, 3 and
+9 unit widths. Each load inverter drives a capacitor of four times its own
+gate, so that its input carries the Miller charge of a stage inside a chain.
+A falling output (through the NMOS) is taken from the rising input edge and
+a rising output (through the PMOS) from the falling edge. The corners are tt
+(mos_tt, 27 C, 1.2 V), ss_cold (mos_ss, -40 C, 1.08 V) and ff_hot (mos_ff,
+85 C, 1.32 V). Every run has its own folder under ``build/sizing/`` and one
+ngspice thread. The delay runs from the input's to the output's mid-swing,
+the ramp is the 20 to 80 % time over 0.6, and the edge is the 10 to 90 %
+time.
+
+A stage of s unit widths (s counts NMOS widths of 0.5 um for a falling
+output and PMOS widths of 1.0 um for a rising one) with a load CL has
+tHLS = R (CL + s Cself)/s and CGD/CL = s CGD/(CL + s Cself). A gate load of s
+unit widths counts as s Cgate. The shape factor turns a ramp into a 10 to
+90 % edge (edge = 0.8 shape tau_out). The parameters are fitted by least
+squares on the logarithms of delay and ramp. A fit fails when it has not
+converged within 200 iterations or its rms error exceeds 0.25 in the
+logarithm. The fitted parameters are listed in the following table, produced
+by ``make sizing``. The largest errors belong to the lightest loads (a
+fan-out of 1 and 3 fF) at the slowest ramp, and at ff_hot also at the
+fastest.
+
+=======  ====  =====  =======  =====  =====  =====  =====  =====  =========  =========
+Corner   Kind  vTN    R        Cself  CGD    Cgate  Shape  Rms    Max delay  Max ramp
+                      (ps/fF)  (fF)   (fF)   (fF)          (log)  error (%)  error (%)
+=======  ====  =====  =======  =====  =====  =====  =====  =====  =========  =========
+tt       fall  0.408  3.707    2.35   0.089  2.29   1.157  0.128  22         38
+tt       rise  0.341  3.584    2.54   0.000  2.44   1.195  0.136  27         37
+ss_cold  fall  0.568  5.758    1.79   0.281  2.05   1.120  0.073  9          28
+ss_cold  rise  0.537  5.187    2.02   0.084  2.16   1.200  0.083  8          28
+ff_hot   fall  0.279  2.928    2.71   0.032  2.61   1.172  0.150  25         43
+ff_hot   rise  0.202  2.594    3.09   0.015  2.67   1.188  0.171  38         46
+=======  ====  =====  =======  =====  =====  =====  =====  =====  =========  =========
+
+The figures that follow from them for a unit inverter at a fan-out of 4 are
+listed in the following table (``make sizing``).
+
+=======  ====  ====  ======  =====  =====  ========
+Corner   Kind  tHLS  CGD/CL  k      tf     Limit
+               (ps)                 (ps)   4 k tHLS
+                                           (ps)
+=======  ====  ====  ======  =====  =====  ========
+tt       fall  42.6  0.008   0.858  24.2   146
+tt       rise  44.1  0.000   0.758  42.7   134
+ss_cold  fall  57.6  0.028   1.222  -51.0  281
+ss_cold  rise  55.3  0.008   1.096  -21.3  243
+ff_hot   fall  38.5  0.002   0.697  46.7   107
+ff_hot   rise  35.7  0.001   0.628  53.2   90
+=======  ====  ====  ======  =====  =====  ========
+
+The same command runs a 2 ps input (a step) into 10 fF at every corner,
+outside the fit, as listed in the following table.
+
+=======  ====  ==========  ==============  =====  =========  ======
+Corner   Kind  Step delay  (1 + 2 CGD/CL)  Ratio  Step ramp  2 tHLS
+               (ps)        tHLS (ps)              (ps)       (ps)
+=======  ====  ==========  ==============  =====  =========  ======
+tt       fall  44.8        46.4            0.96   85.6       91.5
+tt       rise  40.6        44.9            0.90   84.6       89.9
+ss_cold  fall  70.6        71.1            0.99   133.5      135.8
+ss_cold  rise  60.5        63.2            0.96   123.3      124.7
+ff_hot   fall  34.2        37.4            0.91   67.7       74.4
+ff_hot   rise  28.4        34.0            0.83   60.2       67.9
+=======  ====  ==========  ==============  =====  =========  ======
+
+Idle current and charge are taken on an inverter of 8 unit widths in 2 um
+fingers, because the fingered stages hold most of the chain's width and
+carry less drain and gate charge per um than a single narrow finger. The
+figures per unit width are listed in the following table (``make sizing``).
+The supply current is drawn from VDD. The gate current is what the previous
+stage must supply, and a negative value flows back into it.
+
+========================  =========  ==========
+Figure                    Input low  Input high
+                          (nA)       (nA)
+========================  =========  ==========
+Supply, ff, 85 C, 1.32 V  1.180      3.759
+Gate, ff, 85 C, 1.32 V    -0.103     0.173
+Supply, tt, 27 C, 1.32 V  0.041      0.045
+Gate, tt, 27 C, 1.32 V    -0.024     0.032
+========================  =========  ==========
+
+At tt and 1.32 V a stage draws 1.844 fC per unit width and pulse for itself,
+and 3.262 fC per unit width to switch the gate that it drives.
+
+2.3 Stage choice
+----------------
+
+The picker builds chains of 2, 4, 6 and 8 stages, which keep OUT in phase
+with the non-inverting shifter. Each starts with the 0.5/1.0 um stage and
+ends with a final PMOS of 2 to 80 um in steps of 2 um, and the stages between
+grow in equal ratios. Each device is split into the fewest fingers of at most
+2 um, with finger widths on the 0.01 um grid and at least 0.15 um. A chain is
+kept when it meets every budget of architecture section 3.2:
+
+* the largest stage ratio is below 4.5,
+* the final PMOS is at most 64 um,
+* the idle current at ff, 85 C and 1.32 V in the worse input state is at
+  most 290 nA,
+* the idle current at tt, 27 C and 1.32 V is at most 8 nA,
+* the own energy per pulse at tt and 1.32 V is at most 0.57 pJ.
+
+The idle current of a chain is the sum over its stages of the unit supply
+and gate currents of section 2.2 in each stage's input state, times the
+stage's width. The own energy is VDD times the own charge of every stage and
+the gate charge of every stage after the first, because the shifter charges
+the first gate. Among the chains kept, the picker takes the narrowest final
+stage whose model OUT edge (10 to 90 %, slower edge, ss_cold) meets the
+100 ps of the stretch edge row, or the widest final stage when none does.
+Among chains with that final stage it takes the one with the least model
+delay at ss_cold.
+
+The best chain for each stage count is listed in the following table,
+produced by ``make sizing``. Delay and edge are the model's at ss_cold for
+the slower edge, with a 100 ps input ramp.
+
+======  ===========  =====  =====  ====  =======  =======  ======
+Stages  Final Wn/Wp  Taper  Delay  Edge  Idle ff  Idle tt  Energy
+        (um)                (ps)   (ps)  (nA)     (nA)     (pJ)
+======  ===========  =====  =====  ====  =======  =======  ======
+2       2/4          4.00   848    1309  17       0.35     0.029
+4       32/64        4.00   352    99    287      5.96     0.569
+6       23.04/46     2.16   385    130   260      5.60     0.569
+8       17.01/34     1.66   458    170   244      5.37     0.564
+======  ===========  =====  =====  ====  =======  =======  ======
+
+Four stages win. The final stage of 32/64 um is the only one whose model
+edge meets 100 ps, and it sits at all three limits at once. The four-stage
+chains around it are listed in the following table (``make sizing``). The
+next step up, 66 um, exceeds the PMOS cap, the idle budget and the energy
+budget together.
+
+===========  =====  =====  =====  =======  =======  ======
+Final Wn/Wp  Taper  Delay  Edge   Idle ff  Idle tt  Energy
+(um)                (ps)   (ps)   (nA)     (nA)     (pJ)
+===========  =====  =====  =====  =======  =======  ======
+28/56        3.83   350    110.6  253.7    5.27     0.504
+28.95/58     3.88   350    107.6  261.9    5.44     0.520
+30/60        3.92   351    104.5  270.6    5.62     0.537
+31.04/62     3.96   352    101.6  279.2    5.79     0.553
+32/64        4.00   352    99.1   287.4    5.96     0.569
+32.98/66     4.05   353    96.7   295.7    6.13     0.584
+===========  =====  =====  =====  =======  =======  ======
+
+2.4 Model against ngspice
+-------------------------
+
+The chosen chain is simulated with an ideal input ramp of 100 ps and a
+500 fF load at each corner. The following table, produced by ``make sizing``,
+lists the model's delay and output ramp for each stage next to the ngspice
+result. The ramp is the 20 to 80 % time over 0.6, and the model passes its
+own predicted ramp on to the next stage. The input column gives the branch
+of the model that applies, fast below the limit 4 k tHLS and slow above it.
+
+=======  =======  =====  ======  =====  ==========  ============  ==========  ============
+Corner   IN edge  Stage  Output  Input  Delay,      Delay,        Ramp,       Ramp,
+                                        model (ps)  ngspice (ps)  model (ps)  ngspice (ps)
+=======  =======  =====  ======  =====  ==========  ============  ==========  ============
+tt       rise     1      fall    fast   63.7        62.7          85.2        79.3
+tt       rise     2      rise    fast   58.6        59.2          88.2        92.1
+tt       rise     3      fall    fast   61.2        57.8          85.2        79.0
+tt       rise     4      rise    fast   51.6        56.1          74.2        80.7
+tt       rise     all                   235.1       235.8
+tt       fall     1      rise    fast   61.1        60.6          88.2        83.4
+tt       fall     2      fall    fast   61.2        58.8          85.2        83.1
+tt       fall     3      rise    fast   58.6        56.4          88.2        83.9
+tt       fall     4      fall    fast   56.3        59.5          75.3        76.9
+tt       fall     all                   237.3       235.3
+ss_cold  rise     1      fall    fast   89.2        86.1          115.2       108.0
+ss_cold  rise     2      rise    fast   87.1        93.1          110.7       117.7
+ss_cold  rise     3      fall    fast   92.3        89.0          115.2       105.7
+ss_cold  rise     4      rise    fast   82.8        88.4          102.0       114.4
+ss_cold  rise     all                   351.4       356.7
+ss_cold  fall     1      rise    fast   83.1        81.1          110.7       101.9
+ss_cold  fall     2      fall    fast   92.3        90.4          115.2       112.1
+ss_cold  fall     3      rise    fast   87.1        87.5          110.7       106.0
+ss_cold  fall     4      fall    fast   90.0        93.1          110.6       112.7
+ss_cold  fall     all                   352.4       352.1
+ff_hot   rise     1      fall    fast   52.7        51.5          77.1        76.8
+ff_hot   rise     2      rise    fast   43.6        42.7          71.4        76.8
+ff_hot   rise     3      fall    fast   48.7        42.8          77.1        69.1
+ff_hot   rise     4      rise    slow   36.1        39.4          58.8        61.6
+ff_hot   rise     all                   181.1       176.4
+ff_hot   fall     1      rise    slow   45.9        47.2          75.3        73.5
+ff_hot   fall     2      fall    fast   49.2        43.0          77.1        71.9
+ff_hot   fall     3      rise    fast   43.6        40.5          71.4        70.3
+ff_hot   fall     4      fall    fast   41.0        42.9          61.6        61.3
+ff_hot   fall     all                   179.7       173.6
+=======  =======  =====  ======  =====  ==========  ============  ==========  ============
+
+Stage delays agree within 15 %, chain delays within 4 % and output ramps
+within 12 %.
+
+2.5 Budgets
+-----------
+
+The budgets of the chosen chain and of the provisional four-stage chain
+(0.5/1.0, 1.8/3.6, 6/12 and 21/42 um) are compared with ngspice in the
+following table, produced by ``make sizing``. The energy is drawn from VDD
+over one pulse less the load's CL VDD^2 of 0.871 pJ. The idle current is the
+supply current plus the gate current of the first stage, in the worse input
+state, which is IN low for both chains. The target fails when the chosen
+chain exceeds a budget in ngspice.
+
+===========================  =======  =======  ============  ============  ======
+Figure                       Chosen,  Chosen,  Provisional,  Provisional,  Budget
+                             model    ngspice  model         ngspice
+===========================  =======  =======  ============  ============  ======
+Energy, tt, 1.32 V (pJ)      0.569    0.566    0.391         0.401         0.57
+Idle, ff, 85 C, 1.32 V (nA)  287.43   287.27   194.63        194.63        290
+Idle, tt, 27 C, 1.32 V (nA)  5.96     5.96     4.06          4.06          8
+===========================  =======  =======  ============  ============  ======
+
+The same runs give the slower edge at ss_cold (-40 C, 1.08 V) in ngspice. The
+chosen chain has a delay of 357 ps and an OUT edge of 101 ps, against 348 ps
+and 135 ps for the provisional chain, so the stretch edge row (100 ps) is
+missed by about 1 ps on the schematic with an ideal input.
+
+2.6 Slower input edge
+---------------------
+
+The thesis observes that a slower input edge lengthens the delay of its
+delay cell (chapter V, Figure 5.7, 269 ps at a 0.5 ns input ramp against
+302 ps at 1.5 ns). The same holds for this kit's devices. A unit inverter
+driving a fan-out of 4 (an inverter of 4 unit widths) at tt was run with
+input ramps of 0.5 and 1.5 ns, as listed in the following table, produced by
+``make sizing`` and by ``make slow-edge``.
+
+======  ==========  ==========  ============  ==========  ============
+Output  Input ramp  Delay,      Delay,        Ramp,       Ramp,
+        (ps)        model (ps)  ngspice (ps)  model (ps)  ngspice (ps)
+======  ==========  ==========  ============  ==========  ============
+fall    500         145         147           132         175
+fall    1500        349         257           155         376
+rise    500         129         134           139         181
+rise    1500        300         210           162         381
+======  ==========  ==========  ============  ==========  ============
+
+The delay grows by 110 ps (fall) and 76 ps (rise) in ngspice, and by 204 ps
+and 171 ps in the model. A 1.5 ns ramp is far beyond the 400 ps of the fit,
+and there the model overstates the delay by up to 43 % and understates the
+output ramp by more than half, because it neglects the opposing device,
+which conducts through most of a slow input. At 0.5 ns it agrees within 4 %
+in delay.
+
+The chosen chain was run at tt with the same ramps, as listed in the
+following table (``make sizing``). Stage 1 then runs in the slow-input
+branch. The chain delay grows with the input ramp, while the OUT edge stays
+at 67 to 73 ps, which is the slope sharpening of equation 5-4.
+
+==========  =======  =======  ==========  ============  ==========  ============
+Input ramp  IN edge  Stage 1  Delay,      Delay,        OUT edge,   OUT edge,
+(ps)                 input    model (ps)  ngspice (ps)  model (ps)  ngspice (ps)
+==========  =======  =======  ==========  ============  ==========  ============
+100         rise     fast     235         236           71          72
+100         fall     fast     237         235           70          67
+500         rise     slow     325         334           71          72
+500         fall     slow     316         323           70          67
+1500        rise     slow     534         485           71          73
+1500        fall     slow     492         440           70          67
+==========  =======  =======  ==========  ============  ==========  ============
+
+2.7 Limitations
+---------------
+
+The figures are nominal and on the schematic, with an ideal input ramp of
+100 ps and no wiring. The shifter's output ramp has not been measured yet,
+and section 2.6 shows how a slower one adds delay without changing the OUT
+edge. The chosen chain leaves 2.7 nA of the idle budget and 0.004 pJ of the
+energy budget, so extracted wiring will take the chain's own energy past
+0.57 pJ, and the block limits (400 nA and 2 pJ) then carry the margin. The
+next narrower chain with a final stage of 30/60 um has a model edge of
+104.5 ps. The picker judges delay and edge at ss_cold only, and outside
+section 2.6 the model has not been checked beyond the fitted input ramps of
+25 to 400 ps.

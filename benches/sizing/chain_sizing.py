@@ -55,8 +55,8 @@ NEXT_FANOUT  = 4
 UNIT_GATE_FF = 3.0
 
 # Idle current and charge are taken on an inverter of eight units in 2 um
-# fingers, because a single narrow finger carries about a third more drain
-# and gate charge per um than the fingered stages that dominate the chain.
+# fingers, because a single narrow finger carries more drain and gate charge
+# per um than the fingered stages that hold most of the chain's width.
 WIDE_SCALE    = 8
 ENERGY_RAMP   = 100
 ENERGY_FANOUT = 4
