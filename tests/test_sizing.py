@@ -163,6 +163,21 @@ def test_fit_takes_one_group():
         sizing.fit_inverter(points_of("tt", "fall") + points_of("tt", "rise"))
 
 
+@pytest.mark.parametrize("starts", [(0.2, 0.4, 0.6), (0.6, 0.4, 0.2)])
+def test_least_cost_start_wins_in_either_order(monkeypatch, starts):
+    points = points_of("ss_cold", "rise")
+    best, cost = sizing._solve(points, 0.4)
+
+    def solve(points, start):
+        if start == 0.4:
+            return best, cost
+        return best + [0.3, 0, 0, 0, 0], cost + 1.0
+
+    monkeypatch.setattr(sizing, "_solve", solve)
+    monkeypatch.setattr(sizing, "FIT_STARTS", starts)
+    assert sizing.fit_inverter(points).vt == pytest.approx(EXPECTED[("ss_cold", "rise")][0], rel=2e-3)
+
+
 def test_fit_that_does_not_converge(monkeypatch):
     monkeypatch.setattr(sizing, "FIT_ITERATIONS", 1)
     with pytest.raises(SizingError, match="did not converge"):
@@ -300,6 +315,11 @@ def test_tapered_chain_starts_at_the_unit_inverter():
     assert [(stage.nmos.width, stage.pmos.width) for stage in chain] == [(0.5, 1.0), (2.0, 4.0), (8.0, 16.0),
                                                                           (32.0, 64.0)]
     assert sizing.taper(chain) == pytest.approx(4.0)
+
+
+@pytest.mark.parametrize("scales", [(1.0, 4.0, 8.0), (1.0, 2.0, 8.0)])
+def test_taper_is_the_largest_ratio_in_either_order(scales):
+    assert sizing.taper([sizing.stage_for(scale) for scale in scales]) == pytest.approx(4.0)
 
 
 # ------------------------------------------------------------------------------
