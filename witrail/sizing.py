@@ -291,7 +291,7 @@ def fit_inverter(points):
     loads = {point.load_kind for point in points}
     if loads != {"cap", "gate"}:
         raise SizingError(f"{corner} {kind}: the fit needs both cap and gate loads, given {sorted(loads)}")
-    if 2 * len(points) < 2 * FIT_PARAMETERS:
+    if len(points) < FIT_PARAMETERS:
         raise SizingError(f"{corner} {kind}: {len(points)} points are too few for {FIT_PARAMETERS} parameters")
 
     best = min((_solve(points, start) for start in FIT_STARTS), key=lambda result: result[1])

@@ -68,10 +68,10 @@ PROVISIONAL = ((0.5, 1, 1.0, 1), (1.8, 1, 3.6, 2), (6.0, 3, 12.0, 6), (21.0, 11,
 SLOW_RAMPS  = (500, 1500)
 SLOW_FANOUT = 4
 
-START_PS = 100
-FLAT_PS  = 2000
+START_PS  = 100
+FLAT_PS   = 2000
 SETTLE_PS = 2000
-STEP_PS  = 0.5
+STEP_PS   = 0.5
 
 UNIT_MEASURES = tuple(f"delay_{kind}" for kind in sizing.KINDS) + tuple(
     f"{kind}_{percent}" for kind in sizing.KINDS for percent in (10, 20, 80, 90))
@@ -438,8 +438,8 @@ def report_chain(chain, corner_runs, models):
     return summary
 
 
-def budget_rows(label, chain, models, runs, prefix, budgets):
-    energy_values = runs[f"{prefix}_energy"].values
+def budget_rows(label, chain, models, runs, budgets):
+    energy_values = runs[f"{label}_energy"].values
     sim_energy = (-energy_values["supply"] * ENERGY_CORNER.vdd - CHAIN_LOAD * 1e-15 * ENERGY_CORNER.vdd ** 2) * 1e12
     rows, problems = [], []
     model_energy = sizing.chain_energy(chain, models.charge)
@@ -448,7 +448,7 @@ def budget_rows(label, chain, models, runs, prefix, budgets):
         problems.append(f"{label}: energy {sim_energy:.3f} pJ over {budgets.energy:g} pJ")
     for key, limit in (("hot", budgets.idle_hot), ("typical", budgets.idle_tt)):
         corner = IDLE_CORNERS[key]
-        leakage = leakage_from(runs[f"{prefix}_idle_{corner.name}"].values, corner)
+        leakage = leakage_from(runs[f"{label}_idle_{corner.name}"].values, corner)
         sim_idle = {level: leakage.supply[level] + max(0.0, leakage.gate[level]) for level in ("low", "high")}
         model_idle = sizing.chain_idle(chain, getattr(models, key))
         level, worst = sizing.slower(sim_idle)
@@ -541,8 +541,7 @@ def study(options, kit_root):
         runs.append(Run("charge_tt", charge_deck(ENERGY_CORNER, wide, wide_load), CHARGE_MEASURES))
     done = execute_all(runs, options.out, kit_root, options.jobs)
 
-    # Fit
-    # The fit reads the points back from the file, so that the stored test
+    # The fit reads the points back from their file, so that the stored test
     # case reproduces exactly the figures printed here.
     points, steps = unit_points(done)
     points_file = options.out / "unit_points.txt"
@@ -596,7 +595,7 @@ def study(options, kit_root):
 
     rows, problems = [], []
     for label, chain in chains.items():
-        label_rows, label_problems = budget_rows(label, chain, models, chain_runs, label, budgets)
+        label_rows, label_problems = budget_rows(label, chain, models, chain_runs, budgets)
         rows += label_rows
         problems += label_problems if label == "chosen" else []
     table("Budgets of the chosen and the provisional chain, model and ngspice",
