@@ -17,9 +17,16 @@ Two commands do all set-up on a fresh machine, from the project's root.
 | `make check`    | runs the main job, the project's tests (pytest) and then `make signoff` |
 
 CI runs `bash .ci/run`, which installs what is missing and calls `make check`.
-Design runs outside CI are `make ls-sizing` (first-cut runs of the level
-shifter over corners and supplies) and `make ls-power` (the shifter with VDDL
-off), whose figures are in doc/design_notes.rst.
+Design runs outside CI are listed in the following table. Their figures are
+in doc/design_notes.rst, and the benches are described in doc/benches.rst.
+
+| Command          | Runs |
+|------------------|------|
+| `make ls-sizing`  | the level shifter over corners and supplies |
+| `make ls-power`   | the level shifter with VDDL off |
+| `make sizing`     | the slow-input inverter model, its fit and the driver taper against ngspice |
+| `make slow-edge`  | the delay of a slower input edge, model against ngspice |
+| `signoff sim signoff/wake_drv.toml pulse --corner tt --schematic` | one bench at one corner |
 
 ## 2 Tools
 
