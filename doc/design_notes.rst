@@ -572,3 +572,34 @@ next narrower chain with a final stage of 30/60 um has a model edge of
 104.5 ps. The picker judges delay and edge at ss_cold only, and outside
 section 2.6 the model has not been checked beyond the fitted input ramps of
 25 to 400 ps.
+
+3 Block on the schematic
+========================
+
+The block ``wake_drv`` holds the first-cut shifter of section 1 and the
+four-stage chain of section 2 (0.5/1, 2/4, 8/16 and 32/64 um). Every locked
+row was judged on its schematic netlist by ``signoff run
+signoff/wake_drv.toml`` (448 bench runs, 46 s on eight cores). The worst
+figure of each row is listed in the following table.
+
+=================  ============  ==========  ====================================  ======
+Row                Worst         Limit       Where (VDDH, VDDL)                    Met
+=================  ============  ==========  ====================================  ======
+conversion         1             1 min       all 90 points                         yes
+conversion_mc      1             1 min       all 320 samples                       yes
+idle               6.10 nA       20 nA       tt, 1.32 V, 1.2 V                     yes
+idle_hot           291.5 nA      400 nA      ff_hot, 1.32 V, 1.2 V                 yes
+delay              1.095 ns      3 ns        ss_cold, 1.32 V, 0.7 V                yes
+width              464.2 ps      300 ps      ss_hot, 1.08 V, 1.2 V                 no
+width_mc           662.3 ps      300 ps      ss_cold, 1.32 V, 0.7 V, sample 26     no
+energy             1.480 pJ      2 pJ        tt, 1.32 V, 1.2 V                     yes
+delay_agree        0.0005 ps     2 ps        sf_cold, 1.08 V, 1.2 V                yes
+width_agree        0.0009 ps     2 ps        ff, 1.32 V, 0.7 V                     yes
+conversion_low     0             1 min       tt_cold, 1.08 V, 0.5 V (stretch)      no
+edge               110.1 ps      100 ps      ss_hot, 1.08 V, 0.7 V (stretch)       no
+=================  ============  ==========  ====================================  ======
+
+The width rows miss because candidate A's rising and falling delays move
+apart with the supplies, as architecture section 3.1 expects. 31 of the 90
+nominal points and 96 of the 320 mismatch samples lie above 300 ps. These
+rows stay in ``signoff/pending`` until the candidate comparison is made.
