@@ -18,7 +18,7 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 #  Main job
 # ------------------------------------------------------------------------------
 
-wake_drv: layouts netlist
+wake_drv: layouts netlist study-netlists
 
 layouts: $(GDS)/sample_nmos.gds $(GDS)/wake_ls.gds
 
