@@ -603,3 +603,247 @@ The width rows miss because candidate A's rising and falling delays move
 apart with the supplies, as architecture section 3.1 expects. 31 of the 90
 nominal points and 96 of the 320 mismatch samples lie above 300 ps. These
 rows stay in ``signoff/pending`` until the candidate comparison is made.
+
+5 Driver trade-off and baseline
+===============================
+
+The final stage of ``wake_chain`` was swept over four widths with candidate
+A's shifter, and a cross-coupled baseline shifter ``wake_lsx`` was run next
+to candidate A with the chain of section 2. Each point is a study variant
+under ``xschem/study`` and is simulated on its schematic netlist by
+``signoff sim signoff/study.toml`` with the project's pulse and idle benches.
+``benches/study/tradeoff.py`` starts the runs, reads each ``values.csv``
+back and prints the tables below. ``make tradeoff`` runs the sweep into
+``build/study/tradeoff`` and ``make baseline`` runs the comparison into
+``build/study/baseline``. Every run has the form
+``signoff sim signoff/study.toml BENCH -D variant=NAME --corner CORNERS
+--at vdd=VDDH --at vddl=VDDL --samples 0 -j 4 --out FOLDER``, with the
+points listed in the following table.
+
+=============  =====  ===========  ==========  ==========  ==========================
+Target         Bench  Corners      VDDH (V)    VDDL (V)    Figures taken
+=============  =====  ===========  ==========  ==========  ==========================
+make tradeoff  idle   ff_hot, tt   1.32        0.7, 1.2    idle current
+make tradeoff  pulse  tt           1.32        0.7, 1.2    energy
+make tradeoff  pulse  all 15       1.08, 1.32  0.7         edge, delay
+make baseline  pulse  all 15       1.08, 1.32  0.7         conversion, delay, width
+                                                           error, energy
+make baseline  idle   all 15       1.08, 1.32  0.7         idle current
+=============  =====  ===========  ==========  ==========  ==========================
+
+``signoff sim`` exits with status 1 when a row is missed at the points it was
+given, which is a result in this study, so the script judges each run by the
+figures that it left. It stops with an error when a run ends with any other
+status, when ``values.csv`` is missing or garbled, when two rows give one
+figure two values, when a point lacks converted or energy, or when a
+converted point lacks delay, width error, edge or an agreement figure.
+
+5.1 Sweep variants
+------------------
+
+Every variant keeps the 0.5/1.0 um first stage and grows the stages between
+in equal ratios up to the final stage, as the picker of section 2.3 does
+(``witrail.sizing.tapered_chain``). Each device is one multi-finger instance
+with fingers of at most 2 um on the 0.01 um grid. Variant d64 is the chain
+of section 2. The stages are listed in the following table as Wn/Wp in um
+with the finger counts in parentheses.
+
+=======  =====  ================  =================  ==================
+Variant  Taper  Stage 2           Stage 3            Stage 4
+=======  =====  ================  =================  ==================
+d40      3.42   1.71/3.42 (1/2)   5.85/11.7 (3/6)    20/40 (10/20)
+d48      3.64   1.82/3.64 (1/2)   6.6/13.23 (4/7)    24/48 (12/24)
+d56      3.83   1.91/3.82 (1/2)   7.32/14.64 (4/8)   28/56 (14/28)
+d64      4.00   2/4 (1/2)         8/16 (4/8)         32/64 (16/32)
+=======  =====  ================  =================  ==================
+
+5.2 Sweep results
+-----------------
+
+The figures of each final stage are listed in the following table, produced
+by ``make tradeoff``. The idle current is the idle bench's current_na in the
+worse input state, worst over VDDL 0.7 and 1.2 V at VDDH 1.32 V, and counts
+the shifter and the input inverter. The energy is the pulse bench's at tt
+and VDDH 1.32 V, worst over the same VDDL points. The worst VDDL is 1.2 V for
+both figures at every point. Edge (10 to 90 %, slower edge) and delay are
+taken at ss_cold, VDDH 1.08 V and VDDL 0.7 V.
+
+=======  ===========  ===========  =======  ==========  ============  =============
+Variant  Final Wn/Wp  Idle ff_hot  Idle tt  Energy tt   Edge ss_cold  Delay ss_cold
+         (um)         (nA)         (nA)     (pJ)        (ps)          (ns)
+=======  ===========  ===========  =======  ==========  ============  =============
+d40      20/40        190.0        4.01     1.293       140.9         1.044
+d48      24/48        223.5        4.70     1.355       123.4         1.045
+d56      28/56        257.5        5.40     1.415       110.6         1.048
+d64      32/64        291.5        6.10     1.480       101.2         1.052
+=======  ===========  ===========  =======  ==========  ============  =============
+
+Each 8 um of final PMOS adds about 34 nA of idle current at ff_hot and
+0.06 pJ of energy. The delay changes by only 8 ps over the sweep, because
+most of it comes from the shifter. The edge shortens from 140.9 to 101.2 ps.
+
+The benches measure the whole block, so the chain's own share cannot be read
+from them directly. The script bounds it from above by charging the whole
+idle current to the chain, and the whole energy less the load's CL VDD^2
+(0.871 pJ at 1.32 V). A final stage is kept when this bound leaves at least
+10 % of each chain budget of architecture section 3.2 (290 nA at ff_hot,
+8 nA at tt and 0.57 pJ) for the extracted wiring, which adds switched
+capacitance on S1 to S3 and OUT that the schematic lacks. The bounds are
+listed in the following table (``make tradeoff``).
+
+=======  ===========  ========  =======  ========  =============  =========  =====
+Variant  Idle ff_hot  Left of   Idle tt  Left of   Energy less    Left of    Kept
+         (nA)         290 nA    (nA)     8 nA      load (pJ)      0.57 pJ
+=======  ===========  ========  =======  ========  =============  =========  =====
+d40      190.0        34.5 %    4.01     49.8 %    0.421          26.1 %     yes
+d48      223.5        22.9 %    4.70     41.3 %    0.484          15.0 %     yes
+d56      257.5        11.2 %    5.40     32.5 %    0.544          4.5 %      no
+d64      291.5        -0.5 %    6.10     23.8 %    0.609          -6.8 %     no
+=======  ===========  ========  =======  ========  =============  =========  =====
+
+Every variant meets the block limits of 400 nA, 20 nA and 2 pJ at these
+points on the schematic. The edge stretch row and the delay row over all 15 corners at
+VDDL 0.7 V and both VDDH are listed in the following table
+(``make tradeoff``). The slowest edge lies at ss_hot, VDDH 1.08 V at every
+point, and no swept width meets the 100 ps of the stretch row.
+
+=======  =========================  ==========================
+Variant  Edge row, worst (ps)       Delay row, worst (ns)
+=======  =========================  ==========================
+d40      152.2 at ss_hot 1.08/0.7   1.086 at ss_cold 1.32/0.7
+d48      133.3 at ss_hot 1.08/0.7   1.089 at ss_cold 1.32/0.7
+d56      119.5 at ss_hot 1.08/0.7   1.092 at ss_cold 1.32/0.7
+d64      110.1 at ss_hot 1.08/0.7   1.095 at ss_cold 1.32/0.7
+=======  =========================  ==========================
+
+5.3 Recommended final stage
+---------------------------
+
+The recommended final stage is 24/48 um (variant d48, 12 NMOS and 24 PMOS
+fingers of 2 um, taper 3.64). It is the widest swept stage that keeps a
+tenth of every chain budget with the shifter charged to the chain, leaving
+15.0 % of the energy budget and 22.9 % of the idle budget, and the block
+stays at 223.5 nA and 1.355 pJ against limits of 400 nA and 2 pJ. The wider
+stages buy no row. The edge stretch row is missed at every width, so its
+best swept figure of 110.1 ps (d64) is still 10 % over, and the delay row
+moves by less than 10 ps. At d48 the stretch edge row gets 133.3 ps at
+ss_hot, 1.08/0.7, and 123.4 ps at ss_cold, 1.08/0.7, so it stays unmet.
+
+Variant d56 misses the rule only because the bound charges it with the
+shifter. The d64 row less the chain-alone ngspice figures of section 2.5
+(``make sizing``, 287.27 nA and 0.566 pJ) puts the shifter and the input
+inverter at about 4 nA and 0.04 pJ, and without them d56 would keep about
+12 % of both budgets. It is not recommended while the shifter is still being
+chosen, because a shifter with a larger share would take that margin from
+the chain.
+
+5.4 Baseline shifter
+--------------------
+
+The baseline ``wake_lsx`` (``xschem/wake_lsx.sch``) is the textbook
+cross-coupled level shifter, drawn in thin-oxide devices only. The input
+inverter of candidate A makes INB from IN in the VDDL domain. In the VDDH
+domain, MN1 (gate IN) pulls OUTB low and MN2 (gate INB) pulls OUT low, and
+the cross-coupled loads MP1 (gate OUT) and MP2 (gate OUTB) pull the other
+node up, so OUT is high when IN is high and no static current flows in
+either state. The ports and their order are those of ``wake_ls`` (IN OUT
+VDDL VDDH VSS), and study variant x places it in ``wake_drv`` with the chain
+of section 2 (32/64 um final stage), the same driver as variant a.
+
+The device sizes are listed in the following table.
+
+======  ====  ===============  ======  ======  ==  ==================
+Device  Kind  Function         w (um)  l (um)  ng  Drain, gate, source
+======  ====  ===============  ======  ======  ==  ==================
+MPI     pmos  input inverter   1.0     0.13    1   INB, IN, VDDL
+MNI     nmos  input inverter   0.5     0.13    1   INB, IN, VSS
+MN1     nmos  IN pull-down     2.0     0.13    2   OUTB, IN, VSS
+MN2     nmos  INB pull-down    2.0     0.13    2   OUT, INB, VSS
+MP1     pmos  load of OUTB     0.3     0.5     1   OUTB, OUT, VDDH
+MP2     pmos  load of OUT      0.3     0.5     1   OUT, OUTB, VDDH
+======  ====  ===============  ======  ======  ==  ==================
+
+Each pull-down must pull its node through the trip point with its gate at
+VDDL while the opposing load still has its gate at 0 V and full VDDH drive.
+This is the contest of candidate A's falling edge (MN2 against MP2), so the
+baseline uses the same pair on both sides. Section 1.5 (``make ls-sizing``)
+gives this pair r = 1.74 at ss_cold, VDDH 1.32 V and VDDL 0.7 V, above the
+floor of 1.25 of architecture section 3.1. The long, narrow loads keep r up
+at VDDL 0.7 V, at the cost of a slow pull-up.
+
+5.5 Baseline against candidate A
+--------------------------------
+
+Both variants were run at all 15 corners, VDDH 1.08 and 1.32 V and
+VDDL 0.7 V, as listed in the following table (``make baseline``). Delay is in
+ns, width error in ps, energy in pJ and idle current in nA.
+
+=======  ====  ====  =====  =====  ======  ======  ====  =====  =====  ======  ======
+Corner   VDDH  a     a      a      a       a       x     x      x      x       x
+               conv  delay  width  energy  idle    conv  delay  width  energy  idle
+=======  ====  ====  =====  =====  ======  ======  ====  =====  =====  ======  ======
+tt_cold  1.08  1     0.809  170.6  0.981   0.66    1     0.796  128.0  0.983   0.66
+tt_cold  1.32  1     0.626  42.5   1.476   1.73    1     0.618  30.7   1.485   1.74
+tt       1.08  1     0.814  258.4  0.978   3.53    1     0.817  246.2  0.979   3.55
+tt       1.32  1     0.620  128.5  1.476   6.02    1     0.602  93.6   1.478   6.05
+tt_hot   1.08  1     0.820  312.2  0.978   37.94   1     0.832  314.3  0.979   38.14
+tt_hot   1.32  1     0.627  183.5  1.478   48.21   1     0.620  165.7  1.479   48.44
+ss_cold  1.08  1     1.052  33.1   0.972   0.19    1     1.161  186.3  0.978   0.19
+ss_cold  1.32  1     1.095  289.7  1.464   0.45    1     1.263  524.3  1.477   0.45
+ss       1.08  1     1.013  196.8  0.966   0.38    1     0.993  138.0  0.968   0.38
+ss       1.32  1     0.770  18.4   1.451   0.92    1     0.798  83.2   1.458   0.92
+ss_hot   1.08  1     1.011  304.7  0.964   4.32    1     1.007  280.4  0.966   4.34
+ss_hot   1.32  1     0.761  132.4  1.450   5.93    1     0.728  76.0   1.453   5.96
+ff_cold  1.08  1     0.654  205.1  0.996   2.91    1     0.657  196.4  0.996   2.92
+ff_cold  1.32  1     0.508  112.5  1.499   7.35    1     0.496  87.0   1.501   7.37
+ff       1.08  1     0.666  255.0  0.994   27.91   1     0.678  259.5  0.995   27.99
+ff       1.32  1     0.518  159.1  1.506   40.52   1     0.515  148.6  1.510   40.63
+ff_hot   1.08  1     0.677  290.0  0.998   235.04  1     0.694  301.2  0.998   235.82
+ff_hot   1.32  1     0.531  195.0  1.514   290.94  1     0.534  191.9  1.517   291.83
+sf_cold  1.08  1     0.850  201.6  0.984   1.04    1     0.811  114.2  0.987   1.04
+sf_cold  1.32  1     0.692  83.5   1.478   2.12    1     0.669  44.4   1.489   2.11
+sf       1.08  1     0.837  288.9  0.980   8.43    1     0.820  251.2  0.982   8.44
+sf       1.32  1     0.661  171.7  1.478   11.58   1     0.618  105.0  1.483   11.60
+sf_hot   1.08  1     0.835  336.5  0.981   87.12   1     0.832  320.6  0.982   87.19
+sf_hot   1.32  1     0.655  217.9  1.482   106.98  1     0.630  178.6  1.484   107.06
+fs_cold  1.08  1     0.782  115.7  0.978   0.87    1     0.786  100.0  0.981   0.88
+fs_cold  1.32  1     0.601  21.2   1.475   2.88    1     0.625  60.2   1.476   2.89
+fs       1.08  1     0.801  217.3  0.975   3.56    1     0.817  221.6  0.977   3.56
+fs       1.32  1     0.593  78.6   1.472   6.18    1     0.590  63.2   1.475   6.23
+fs_hot   1.08  1     0.814  282.5  0.975   34.95   1     0.837  297.1  0.977   34.92
+fs_hot   1.32  1     0.609  145.9  1.473   42.11   1     0.613  141.4  1.476   42.07
+=======  ====  ====  =====  =====  ======  ======  ====  =====  =====  ======  ======
+
+The worst figures over the same 30 points are listed in the following table
+(``make baseline``).
+
+===============================  =========================  =========================
+Figure                           a                          x
+===============================  =========================  =========================
+Converted points                 30 of 30                   30 of 30
+Delay, worst (ns)                1.095 at ss_cold 1.32/0.7  1.263 at ss_cold 1.32/0.7
+Width error, worst (ps)          336.5 at sf_hot 1.08/0.7   524.3 at ss_cold 1.32/0.7
+Width error over 300 ps          3 of 30                    4 of 30
+Energy at tt, worst (pJ)         1.476 at tt 1.32/0.7       1.478 at tt 1.32/0.7
+Idle at tt, worst (nA)           6.02 at tt 1.32/0.7        6.05 at tt 1.32/0.7
+Idle at ff_hot, worst (nA)       290.9 at ff_hot 1.32/0.7   291.8 at ff_hot 1.32/0.7
+===============================  =========================  =========================
+
+The baseline converts at every point at VDDL 0.7 V. Energy and idle current
+differ by less than 0.02 pJ and 1 nA at every point, because the chain
+draws nearly all of both. The baseline has the smaller width error at most
+points, but at ss_cold and VDDH 1.32 V, where the pull-downs fight the loads
+hardest, its falling delay grows to 1.263 ns and its width error to
+524.3 ps, against 1.095 ns and 289.7 ps for candidate A. Both miss the
+width row at VDDH 1.08 V in the hot corners. The baseline therefore gains
+nothing over candidate A on these benches, and its worst width error is the
+larger of the two.
+
+5.6 Limitations
+---------------
+
+The figures are nominal and on the schematic, without the mismatch seeds
+and without extracted wiring. The baseline was run at VDDL 0.7 V only, and
+its state with VDDL off (IN and INB both low, so the latch keeps whatever
+state it has) was not run. The script's own checks are covered by
+``tests/test_tradeoff.py``.
