@@ -259,7 +259,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 1640 -160 0 0 {name=MPLB
 l=0.13u
-w=0.3u
+w=0.6u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -275,7 +275,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 1640 320 0 0 {name=MNBD
 l=0.13u
-w=0.5u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_nmos
