@@ -10,11 +10,9 @@ import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+from witrail import rows
 from witrail import tech as technology
 from witrail.cli import write_gds
-from witrail.devices import Mos
-from witrail.rings import around, mark_block
-from witrail.routing import Channel, label, rect, stack, strap
 
 # ------------------------------------------------------------------------------
 #  Devices and nets
@@ -31,170 +29,12 @@ DEVICES = [
     ("MP2", "sg13_lv_pmos", 0.30, 0.50, 1, "OUT",  "DIO",  "VDDH", "vddh"),
 ]
 
-SUPPLIES = {"VSS", "VDDL", "VDDH"}
 SIGNALS = ["INB", "IN", "OUT", "DIO", "CUT"]
 PORTS = ["IN", "OUT", "VDDL", "VDDH", "VSS"]
 
-SPACE = 1.2
-WELL_SPACE_EXTRA = 0.2
-RISER_ROOM = 0.7
-
-
-# ------------------------------------------------------------------------------
-#  Placement helpers
-# ------------------------------------------------------------------------------
-
-class Placed:
-    """A strapped device and its terminals in top-cell units."""
-
-    def __init__(self, name, nets, cell, pins, trans):
-        self.name = name
-        self.nets = nets
-        self.cell = cell
-        self.trans = trans
-        self.pins = {key: trans * box for key, box in pins.items()}
-
-    def moved(self, dx, dy):
-        shift = db.Trans(dx, dy)
-        self.trans = shift * self.trans
-        self.pins = {key: shift * box for key, box in self.pins.items()}
-
-
-def place_row(layout, tech, parent, rows, flip, space):
-    """Strapped devices side by side from x = 0, bottoms at y = 0."""
-    placed = []
-    x = 0
-    for name, dev, w, l, nf, drain, gate, source, _ in rows:
-        mos = Mos(tech, dev, w, l, nf)
-        mos.draw(layout)
-        cell, pins = strap(layout, tech, mos, f"wake_ls_{name.lower()}")
-        box = cell.bbox()
-        if flip:
-            trans = db.Trans(db.Trans.M0, x - box.left, box.top)
-        else:
-            trans = db.Trans(x - box.left, -box.bottom)
-        parent.insert(db.CellInstArray(cell.cell_index(), trans))
-        pins = dict(pins, box=box)
-        placed.append(Placed(name, {"D": drain, "G": gate, "S": source}, cell, pins, trans))
-        x += box.width() + space
-    return placed
-
-
-def tie_to_ring(cell, tech, pin, ring):
-    """Metal1 from a source bus straight to the nearer side of its ring."""
-    if pin.center().y < ring.inner.center().y:
-        box = db.Box(pin.left, ring.inner.bottom, pin.right, pin.bottom)
-    else:
-        box = db.Box(pin.left, pin.top, pin.right, ring.inner.top)
-    if box.height() > 0:
-        rect(cell, tech, "Metal1", box)
-
-
-def well_group(layout, tech, name, rows, space):
-    """PMOS devices in one n-well with their ntap ring and supply ties."""
-    cell = layout.create_cell(name)
-    placed = place_row(layout, tech, cell, rows, True, space)
-    ring = around(tech, layout, cell, "ntap", tech.units(RISER_ROOM))
-    ring.draw(cell)
-    for device in placed:
-        if device.nets["S"] in SUPPLIES:
-            tie_to_ring(cell, tech, device.pins["S"], ring)
-    return cell, placed, ring
-
-
-# ------------------------------------------------------------------------------
-#  Cell
-# ------------------------------------------------------------------------------
 
 def draw(tech, layout):
-    unit = tech.units
-    space = unit(SPACE)
-    top = layout.create_cell("wake_ls")
-
-    # NMOS row at the bottom
-    nmos_rows = [row for row in DEVICES if row[8] == "nmos"]
-    nmos = place_row(layout, tech, top, nmos_rows, False, space)
-    nmos_top = max(device.pins["G"].top for device in nmos)
-
-    # PMOS wells above the routing channel
-    groups = []
-    for group in ("vddl", "vddh"):
-        rows = [row for row in DEVICES if row[8] == group]
-        groups.append(well_group(layout, tech, f"wake_ls_{group}", rows, space))
-
-    channel_bottom = nmos_top + unit(0.4)
-    channel = Channel(top, tech, channel_bottom, SIGNALS)
-    well_bottom = channel.top + unit(tech.rule("NW_d")) + unit(0.4)
-    well_gap = unit(tech.rule("NW_b1")) + unit(WELL_SPACE_EXTRA)
-
-    pmos = []
-    rings = {}
-    x = 0
-    for (cell, placed, ring), supply in zip(groups, ("VDDL", "VDDH")):
-        well = ring.extent
-        dx, dy = x - well.left, well_bottom - well.bottom
-        top.insert(db.CellInstArray(cell.cell_index(), db.Trans(dx, dy)))
-        for device in placed:
-            device.moved(dx, dy)
-        pmos += placed
-        rings[supply] = (ring.outer.moved(dx, dy), ring.inner.moved(dx, dy))
-        x += well.width() + well_gap
-
-    # signal risers into the channel
-    devices = nmos + pmos
-    for device in devices:
-        below = device in pmos
-        for key in ("G", "D", "S"):
-            net = device.nets[key]
-            if net in SUPPLIES:
-                continue
-            riser(channel, tech, top, net, key, device.pins[key], device.pins["box"], below)
-    channel.finish()
-
-    # substrate ring around the whole cell
-    ring = around(tech, layout, top, "ptap")
-    ring.draw(top)
-    mark_block(top, tech, "ptap")
-    for device in nmos:
-        tie_to_ring(top, tech, device.pins["S"], ring)
-
-    # ports
-    side = lambda outer, inner: db.Box(inner.left, inner.top, inner.right, outer.top)
-    label(top, tech, 1, "VSS", side(ring.outer, ring.inner))
-    for supply, (outer, inner) in rings.items():
-        label(top, tech, 1, supply, side(outer, inner))
-    for port in ("IN", "OUT"):
-        track = channel.tracks[port]
-        xs = [riser[1] for riser in channel.risers if riser[0] == port]
-        half = unit(0.15)
-        label(top, tech, 4, port, db.Box(min(xs), track - half, min(xs) + unit(0.4), track + half))
-    return top
-
-
-def riser(channel, tech, cell, net, key, pin, box, below):
-    """Via stack on a terminal and its Metal3 riser to the net's track.
-
-    The riser may sit anywhere across the device, so the gate bar (Metal1)
-    or the drain bus (Metal2) is stretched along its own band to reach it.
-    """
-    unit = tech.units
-    half = unit(0.2)
-    if key == "D":
-        y = pin.center().y
-        low = 2
-    elif key == "G":
-        # gate bar faces the channel; the pad sits just past its outer edge
-        y = pin.bottom - unit(0.1) if below else pin.top + unit(0.1)
-        low = 1
-    else:
-        y = pin.center().y
-        low = 1
-    x = channel.pick(net, box.left - half, box.right + half, y)
-    reach = unit(0.2)
-    stretched = db.Box(min(pin.left, x - reach), pin.bottom, max(pin.right, x + reach), pin.top)
-    rect(cell, tech, "Metal2" if key == "D" else "Metal1", stretched)
-    stack(cell, tech, x, y, low, channel.level(net, y))
-    channel.riser(net, x, y)
+    return rows.draw(tech, layout, "wake_ls", DEVICES, SIGNALS, PORTS)
 
 
 # ------------------------------------------------------------------------------
