@@ -56,12 +56,16 @@ def place_row(layout, tech, parent, rows, flip, space, prefix):
     return placed
 
 
-def tie_to_ring(cell, tech, pin, ring):
-    """Metal1 from a source bus straight to the nearer side of its ring."""
-    if pin.center().y < ring.inner.center().y:
-        box = db.Box(pin.left, ring.inner.bottom, pin.right, pin.bottom)
-    else:
+def tie_to_ring(cell, tech, pin, ring, upward):
+    """Metal1 from a source bus straight to its ring, on the bus's own side.
+
+    The side follows the device's orientation and never the ring's centre,
+    because a short device in a tall well has its bus below the centre.
+    """
+    if upward:
         box = db.Box(pin.left, pin.top, pin.right, ring.inner.top)
+    else:
+        box = db.Box(pin.left, ring.inner.bottom, pin.right, pin.bottom)
     if box.height() > 0:
         rect(cell, tech, "Metal1", box)
 
@@ -74,7 +78,7 @@ def well_group(layout, tech, name, rows, space, prefix):
     ring.draw(cell)
     for device in placed:
         if device.nets["S"] in SUPPLIES:
-            tie_to_ring(cell, tech, device.pins["S"], ring)
+            tie_to_ring(cell, tech, device.pins["S"], ring, True)
     return cell, placed, ring
 
 
@@ -101,9 +105,10 @@ def draw(tech, layout, name, devices, signals, ports):
 
     # PMOS wells above the routing channel
     groups = []
-    for group in WELLS:
+    for group, supply in WELLS.items():
         members = [row for row in devices if row[8] == group]
-        groups.append(well_group(layout, tech, f"{name}_{group}", members, space, name))
+        if members:
+            groups.append((well_group(layout, tech, f"{name}_{group}", members, space, name), supply))
 
     channel_bottom = nmos_top + unit(0.4)
     channel = Channel(top, tech, channel_bottom, signals)
@@ -113,7 +118,7 @@ def draw(tech, layout, name, devices, signals, ports):
     pmos = []
     rings = {}
     x = 0
-    for (cell, placed, ring), supply in zip(groups, WELLS.values()):
+    for (cell, placed, ring), supply in groups:
         well = ring.extent
         dx, dy = x - well.left, well_bottom - well.bottom
         top.insert(db.CellInstArray(cell.cell_index(), db.Trans(dx, dy)))
@@ -138,7 +143,7 @@ def draw(tech, layout, name, devices, signals, ports):
     ring.draw(top)
     mark_block(top, tech, "ptap")
     for device in nmos:
-        tie_to_ring(top, tech, device.pins["S"], ring)
+        tie_to_ring(top, tech, device.pins["S"], ring, False)
 
     # ports
     side = lambda outer, inner: db.Box(inner.left, inner.top, inner.right, outer.top)

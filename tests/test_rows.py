@@ -1,0 +1,44 @@
+# ==============================================================================
+#  test_rows.py   two-row blocks keep their nets apart
+# ==============================================================================
+
+import klayout.db as db
+
+from witrail import rows
+
+METALS = [("poly", 5), ("cont", 6), ("m1", 8), ("v1", 19), ("m2", 10), ("v2", 29), ("m3", 30),
+          ("v3", 49), ("m4", 50), ("v4", 66), ("m5", 67)]
+
+
+def gate_nets(layout, top):
+    """Net of every gate poly shape, traced through contacts, metals and vias."""
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    layers = {name: l2n.make_layer(layout.layer(number, 0), name) for name, number in METALS}
+    order = [name for name, _ in METALS]
+    for name in order:
+        l2n.connect(layers[name])
+    for lower, upper in zip(order, order[1:]):
+        l2n.connect(layers[lower], layers[upper])
+    for number, name in ((8, "m1"), (50, "m4")):
+        text = l2n.make_text_layer(layout.layer(number, 25), f"text{number}")
+        l2n.connect(layers[name], text)
+    l2n.extract_netlist()
+    circuit = l2n.netlist().circuit_by_name(top.name)
+    return {net.expanded_name() for net in circuit.each_net()
+            if not l2n.shapes_of_net(net, layers["poly"], True).is_empty()}
+
+
+def test_short_device_in_a_tall_well_keeps_its_gate(tech):
+    # a short PMOS beside a tall one puts its source bus below the well's
+    # centre; its tie must still run up to the ring and not across its gate
+    devices = [
+        ("MN", "sg13_lv_nmos", 0.5, 0.13, 1, "Y", "A", "VSS", "nmos"),
+        ("MS", "sg13_lv_pmos", 0.3, 0.13, 1, "Y", "A", "VDDH", "vddh"),
+        ("MT", "sg13_lv_pmos", 8.0, 0.13, 4, "Z", "Y", "VDDH", "vddh"),
+        ("MZ", "sg13_lv_nmos", 4.0, 0.13, 2, "Z", "Y", "VSS", "nmos"),
+    ]
+    layout = db.Layout()
+    layout.dbu = tech.dbu
+    top = rows.draw(tech, layout, "tall_well", devices, ["A", "Y", "Z"], ["A", "Z", "VDDH", "VSS"])
+    nets = gate_nets(layout, top)
+    assert not any("VDDH" in net or "VSS" in net for net in nets), nets
