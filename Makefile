@@ -30,6 +30,7 @@ $(GDS)/wake_ls.gds: layout/wake_ls.py $(wildcard witrail/*.py) | $(VENV)
 
 include make/netlist.mk
 -include make/sizing.mk
+-include make/study.mk
 -include make/tradeoff.mk
 
 # ------------------------------------------------------------------------------

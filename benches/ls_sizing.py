@@ -43,6 +43,7 @@ RATIO_VDDH  = 1.32
 RATIO_VDDL  = 0.7
 OFF_VDDH    = 1.32
 OFF_STARTS  = ("low", "high")
+RAMP_NS     = (10, 1000, 100000)
 
 # ------------------------------------------------------------------------------
 #  Limits
@@ -78,6 +79,7 @@ DELAY_MEASURES = ("delay_rise", "delay_fall")
 IDLE_MEASURES  = ("vddh_low", "vddl_low", "out_low", "vddh_high", "vddl_high", "out_high")
 RATIO_MEASURES = ("pull_down", "pull_up")
 OFF_MEASURES   = ("off_fraction",)
+RAMP_MEASURES  = ("ramp_fraction", "end_fraction")
 
 DEFAULT_NETLIST = Path("build/netlist") / f"{CELL}.spice"
 DEFAULT_OUT     = Path("build/ls_sizing")
@@ -134,16 +136,23 @@ def _micron(text):
     return value if match[2] else value * 1e6
 
 
-def read_netlist(path):
-    """Devices of the cell, and the four that the sizing rules name."""
+def read_lines(path, cell=CELL):
+    """Lines of a netlist that holds exactly the cell, with the shifter's ports."""
     path = Path(path)
     if not path.is_file():
         raise SizingError(f"no netlist at {path}, run 'make netlist' first")
     lines = path.read_text().splitlines()
 
     header = [line.split() for line in lines if line.lower().startswith(".subckt")]
-    if len(header) != 1 or header[0][1] != CELL or tuple(header[0][2:]) != PORTS:
-        raise SizingError(f"{path} does not hold '.subckt {CELL} {' '.join(PORTS)}'")
+    if len(header) != 1 or header[0][1] != cell or tuple(header[0][2:]) != PORTS:
+        raise SizingError(f"{path} does not hold '.subckt {cell} {' '.join(PORTS)}'")
+    return lines
+
+
+def read_netlist(path):
+    """Devices of the cell, and the four that the sizing rules name."""
+    path = Path(path)
+    lines = read_lines(path)
 
     devices = []
     for line in lines:
@@ -261,24 +270,46 @@ def ratio_deck(corner, shifter, vddh, vddl, pull_down_width):
     return "\n".join(lines + _control("run")) + "\n"
 
 
-def off_deck(corner, start, netlist_name):
-    # VDDL is off and IN is low. With both pull-downs off, MPC and the mirror
-    # can hold OUT high, so the sweep starts once from OUT low and once from
-    # OUT high. The fraction source is bench-only and stops at 0.12 V, where
+def off_deck(corner, start, netlist_name, cell=CELL):
+    # VDDL is off and IN is low. With both pull-downs off, a shifter can hold
+    # OUT high (candidate A does through MPC and its mirror), so the sweep
+    # starts once from OUT low and once from OUT high. The fraction source is bench-only and stops at 0.12 V, where
     # the division is still well defined.
-    lines = _header(f"{CELL} VDDL off, {corner}, OUT starting {start}", corner, netlist_name)
+    lines = _header(f"{cell} VDDL off, {corner}, OUT starting {start}", corner, netlist_name)
     lines += [
         f"VDDH vddh 0 {OFF_VDDH}",
         "VLOAD vload vddh 0",
         "VDDL vddl 0 0",
         "VIN in 0 0",
-        f"XDUT in out vddl vddh 0 {CELL}",
+        f"XDUT in out vddl vddh 0 {cell}",
         f"XLOADN load out 0 0 sg13_lv_nmos {LOAD_NMOS}",
         f"XLOADP load out vload vload sg13_lv_pmos {LOAD_PMOS}",
         "BFRACTION fraction 0 V=v(out)/v(vddh)",
         f".nodeset v(out)={OFF_VDDH if start == 'high' else 0}",
         f".dc VDDH {OFF_VDDH} 0.12 -0.12",
         ".meas dc off_fraction max v(fraction)",
+    ]
+    return "\n".join(lines + _control("run")) + "\n"
+
+
+def ramp_deck(corner, ramp_ns, netlist_name, cell=CELL):
+    # OUT/VDDH is judged once VDDH has passed half its final value, because
+    # below that no device is on and the nodes only share charge.
+    stop = 2 * ramp_ns
+    lines = _header(f"{cell} VDDH ramp over {ramp_ns:g} ns, VDDL off, {corner}", corner, netlist_name)
+    lines += [
+        f"VDDH vddh 0 PWL(0 0 {ramp_ns:g}n {OFF_VDDH})",
+        "VLOAD vload vddh 0",
+        "VDDL vddl 0 0",
+        "VIN in 0 0",
+        f"XDUT in out vddl vddh 0 {cell}",
+        f"XLOADN load out 0 0 sg13_lv_nmos {LOAD_NMOS}",
+        f"XLOADP load out vload vload sg13_lv_pmos {LOAD_PMOS}",
+        "BFRACTION fraction 0 V=v(out)/max(v(vddh),0.12)",
+        f".tran {ramp_ns / 2000:g}n {stop:g}n",
+        ".save v(out) v(vddh) v(fraction)",
+        f".meas tran ramp_fraction max v(fraction) from={ramp_ns / 2:g}n to={stop:g}n",
+        f".meas tran end_fraction find v(fraction) at={0.99 * stop:g}n",
     ]
     return "\n".join(lines + _control("run")) + "\n"
 
@@ -361,6 +392,12 @@ def judge_idle(values, corner, vddh):
     return problems
 
 
+def judge_ramp(values):
+    if values["ramp_fraction"] >= LOW_FRACTION:
+        return [f"OUT reaches {values['ramp_fraction']:.3f} VDDH on the VDDH ramp with VDDL off"]
+    return []
+
+
 def _on_grid(value, step=0.01):
     return abs(value / step - round(value / step)) < 1e-6
 
@@ -426,14 +463,20 @@ def halved_netlist(text, shifter):
     return text
 
 
-def plan(shifter, netlist, group):
+def plan(shifter, netlist, group, cell=CELL):
     netlist_name = netlist.name
     runs = []
     if group == "power":
         for corner in OFF_CORNERS:
             for start in OFF_STARTS:
-                runs.append(Run("off", corner, OFF_VDDH, 0.0, off_deck(corner, start, netlist_name),
+                runs.append(Run("off", corner, OFF_VDDH, 0.0, off_deck(corner, start, netlist_name, cell),
                                 OFF_MEASURES, start))
+        return runs
+    if group == "ramp":
+        for corner in OFF_CORNERS:
+            for ramp_ns in RAMP_NS:
+                runs.append(Run("ramp", corner, OFF_VDDH, 0.0, ramp_deck(corner, ramp_ns, netlist_name, cell),
+                                RAMP_MEASURES, f"{ramp_ns}ns"))
         return runs
 
     for corner in PULSE_CORNERS:
@@ -499,6 +542,8 @@ def execute(run, out, netlist, kit_root):
             run.values["ratio"] = ratio
             if run.start == "nominal" and ratio < RATIO_MIN:
                 run.problems.append(f"r = {ratio:.2f} is below {RATIO_MIN}")
+    elif run.kind == "ramp":
+        run.problems += judge_ramp(run.values)
     elif run.values["off_fraction"] >= LOW_FRACTION:
         run.problems.append(f"OUT reaches {run.values['off_fraction']:.3f} VDDH with VDDL off")
     return run
@@ -530,12 +575,13 @@ def _converted_text(run):
 
 
 def report(shifter, runs):
-    _table("Devices", ("name", "kind", "w um", "l um", "ng", "d", "g", "s", "b"),
-           [(device.name, device.kind, f"{device.width:g}", f"{device.length:g}", str(device.fingers),
-             device.drain, device.gate, device.source, device.bulk) for device in shifter.devices])
-    need = 2 * shifter.gain * shifter.in_device.width
-    print(f"\nmirror gain k = {shifter.output.width:g}/{shifter.diode.width:g} = {shifter.gain:.3f}, "
-          f"pull-down {shifter.pull_down.width:g} um against 2k x IN device = {need:.3f} um")
+    if shifter is not None:
+        _table("Devices", ("name", "kind", "w um", "l um", "ng", "d", "g", "s", "b"),
+               [(device.name, device.kind, f"{device.width:g}", f"{device.length:g}", str(device.fingers),
+                 device.drain, device.gate, device.source, device.bulk) for device in shifter.devices])
+        need = 2 * shifter.gain * shifter.in_device.width
+        print(f"\nmirror gain k = {shifter.output.width:g}/{shifter.diode.width:g} = {shifter.gain:.3f}, "
+              f"pull-down {shifter.pull_down.width:g} um against 2k x IN device = {need:.3f} um")
 
     for corner in PULSE_CORNERS:
         rows = []
@@ -575,6 +621,11 @@ def report(shifter, runs):
     rows = [(run.corner, run.start, _value(run, "off_fraction", 1, 3)) for run in runs if run.kind == "off"]
     _table(f"VDDL off, IN low, VDDH 0.12 to {OFF_VDDH} V", ("corner", "OUT from", "max OUT/VDDH"), rows)
 
+    rows = [(run.corner, run.start, _value(run, "ramp_fraction", 1, 3), _value(run, "end_fraction", 1, 3))
+            for run in runs if run.kind == "ramp"]
+    _table(f"VDDL off, IN low, VDDH ramped from 0 V to {OFF_VDDH} V",
+           ("corner", "ramp", f"max OUT/VDDH above {OFF_VDDH / 2:g} V", "OUT/VDDH at the end"), rows)
+
 
 # ==============================================================================
 #  Main
@@ -585,9 +636,13 @@ def main(argv=None):
     parser.add_argument("--netlist", type=Path, default=DEFAULT_NETLIST)
     parser.add_argument("--out", type=Path, default=DEFAULT_OUT)
     parser.add_argument("--jobs", type=int, default=min(4, os.cpu_count() or 1))
-    parser.add_argument("--group", choices=("sizing", "power"), default="sizing",
-                        help="sizing: pulse, idle and trip-point runs; power: VDDL-off state")
+    parser.add_argument("--group", choices=("sizing", "power", "ramp"), default="sizing",
+                        help="sizing: pulse, idle and trip-point runs; power: VDDL-off state; "
+                             "ramp: VDDH power-up with VDDL off")
+    parser.add_argument("--cell", default=CELL, help="shifter cell of the netlist (power and ramp groups)")
     options = parser.parse_args(argv)
+    if options.group == "sizing" and options.cell != CELL:
+        parser.error(f"the sizing group runs on {CELL} only")
 
     if not os.environ.get("PDK_ROOT"):
         print("ls_sizing: PDK_ROOT is not set", file=sys.stderr)
@@ -601,14 +656,18 @@ def main(argv=None):
         return 1
 
     try:
-        shifter = read_netlist(options.netlist)
+        if options.group == "sizing" or options.cell == CELL:
+            shifter = read_netlist(options.netlist)
+        else:
+            read_lines(options.netlist, options.cell)
+            shifter = None
     except SizingError as error:
         print(f"ls_sizing: {error}", file=sys.stderr)
         return 1
 
-    problems = judge_sizes(shifter)
+    problems = judge_sizes(shifter) if shifter is not None else []
     try:
-        runs = plan(shifter, options.netlist, options.group)
+        runs = plan(shifter, options.netlist, options.group, options.cell)
     except SizingError as error:
         print(f"ls_sizing: {error}", file=sys.stderr)
         return 1

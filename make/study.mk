@@ -1,0 +1,36 @@
+# ==============================================================================
+#  study.mk   shifter candidate comparison and power-up runs
+# ==============================================================================
+
+study_saved_goal := $(.DEFAULT_GOAL)
+
+NETLIST_DIR    ?= build/netlist
+STUDY_PYTHON   ?= $(or $(PY),python3)
+STUDY_JOBS     ?= 4
+COMPARE_SEEDS  ?= 40
+COMPARE_OUT    ?= build/study/compare
+POWER_OUT      ?= build/study/power
+COMPARE_CELLS  := a b bd
+
+.PHONY: compare ls-power-b ls-ramp
+
+# Candidates A, B and B with delay in wake_drv, on the pulse and idle benches
+compare: $(COMPARE_CELLS:%=$(NETLIST_DIR)/study/%.spice) | $(VENV)
+	$(STUDY_PYTHON) benches/study/compare.py --seeds $(COMPARE_SEEDS) --out $(COMPARE_OUT) --jobs $(STUDY_JOBS)
+
+# OUT of candidate B with VDDL off, from both starting states
+ls-power-b: $(NETLIST_DIR)/wake_lsb.spice | $(VENV)
+	$(STUDY_PYTHON) benches/ls_sizing.py --group power --cell wake_lsb --netlist $< \
+	    --out $(POWER_OUT)/wake_lsb --jobs $(STUDY_JOBS)
+
+# VDDH ramped up from 0 V with VDDL off, candidates A and B; both run even
+# when the first one fails, and the target fails when either does.
+ls-ramp: $(NETLIST_DIR)/wake_ls.spice $(NETLIST_DIR)/wake_lsb.spice | $(VENV)
+	status=0; \
+	for cell in wake_ls wake_lsb; do \
+	    $(STUDY_PYTHON) benches/ls_sizing.py --group ramp --cell $$cell --netlist $(NETLIST_DIR)/$$cell.spice \
+	        --out $(POWER_OUT)/$$cell --jobs $(STUDY_JOBS) || status=1; \
+	done; \
+	exit $$status
+
+.DEFAULT_GOAL := $(study_saved_goal)

@@ -1,0 +1,26 @@
+.subckt wake_drv IN OUT VDDL VDDH VSS
+*.PININFO IN:I OUT:O VDDL:B VDDH:B VSS:B
+x1 IN LS VDDL VDDH VSS wake_ls
+x2 LS OUT VDDH VSS wake_chain
+.ends
+.subckt wake_ls IN OUT VDDL VDDH VSS
+*.PININFO IN:I OUT:O VDDL:B VDDH:B VSS:B
+XMPI INB IN VDDL VDDL sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1
+XMNI INB IN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XMPC CUT OUT VDDH VDDH sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+XMP1 DIO DIO CUT VDDH sg13_lv_pmos w=0.6u l=0.5u ng=1 m=1
+XMN1 DIO IN VSS VSS sg13_lv_nmos w=1.0u l=0.13u ng=1 m=1
+XMP2 OUT DIO VDDH VDDH sg13_lv_pmos w=0.3u l=0.5u ng=1 m=1
+XMN2 OUT INB VSS VSS sg13_lv_nmos w=2.0u l=0.13u ng=2 m=1
+.ends
+.subckt wake_chain A Y VDDH VSS
+*.PININFO A:I Y:O VDDH:B VSS:B
+XMP1 S1 A VDDH VDDH sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1
+XMN1 S1 A VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XMP2 S2 S1 VDDH VDDH sg13_lv_pmos w=4.0u l=0.13u ng=2 m=1
+XMN2 S2 S1 VSS VSS sg13_lv_nmos w=2.0u l=0.13u ng=1 m=1
+XMP3 S3 S2 VDDH VDDH sg13_lv_pmos w=16.0u l=0.13u ng=8 m=1
+XMN3 S3 S2 VSS VSS sg13_lv_nmos w=8.0u l=0.13u ng=4 m=1
+XMP4 Y S3 VDDH VDDH sg13_lv_pmos w=64.0u l=0.13u ng=32 m=1
+XMN4 Y S3 VSS VSS sg13_lv_nmos w=32.0u l=0.13u ng=16 m=1
+.ends
