@@ -604,6 +604,306 @@ apart with the supplies, as architecture section 3.1 expects. 31 of the 90
 nominal points and 96 of the 320 mismatch samples lie above 300 ps. These
 rows stay in ``signoff/pending`` until the candidate comparison is made.
 
+4 Shifter candidates
+====================
+
+Candidate B (``wake_lsb``, ``xschem/wake_lsb.sch``) is the set/reset shifter
+of the architecture ("witrail and the gated wake driver: architecture",
+section 3.1). ``wake_lsbd`` is the same cell with a matched delay in its set
+path. Both keep the ports and port order of ``wake_ls`` (IN OUT VDDL VDDH
+VSS), and OUT is high when IN is high. Study variants b and bd place them in
+``wake_drv`` with the chain of section 2 (32/64 um final stage), as variant a
+does with candidate A. Every device is one multi-finger instance of the kit's
+thin-oxide devices, and neither cell holds an ideal element.
+
+4.1 Circuit
+-----------
+
+An inverter in the VDDL domain (MPI, MNI) makes INB from IN. The set half
+fires on IN. MNS pulls the diode node DS of the mirror MPS1 and MPS2 low
+through MNSC, and MPS2 (mirror gain k = 2) drives OUT up. The reset half is
+the same circuit fired by INB (MNR, MNRC, MPR1, MPR2) and drives QB up. Each
+half cuts itself. MNSC has its gate on QB and opens the diode branch once the
+latch has set, and MPSR then pulls DS to VDDH, so MPS2 is off before the next
+reset arrives. MNRC and MPRR do the same with OUT for the reset half. No
+static current flows in either input state.
+
+The latch holds OUT and QB. Its strong OUT pull-down (MNLQ in series with
+MNQD) is enabled only while INB is high, and its QB pull-down (MNLB in series
+with MNBD) only while IN is high. A set therefore meets only the weak MNLW
+(0.15/2.0 um) once INB has fallen, and a reset meets no opposing device at
+all, so both edges are a mirror charging a latch node. Note that the falling
+edge of OUT has one more step than the rising edge, because QB rises first and
+MNLQ then pulls OUT down.
+
+With VDDL off, IN and INB are both low, so both enables are off and only MNLW
+can pull a latch node down. QB is pulled up by leakage, and MNLW then holds
+OUT low. This is how the latch is skewed to power up reset. The skew comes
+from the enables rather than from device ratios.
+
+``wake_lsbd`` adds a transmission gate in the VDDL domain (MPT, MNT) between
+IN and the gate of MNS, the matched delay of architecture section 3.1 and
+finding R9 of the design review. It delays the set half as the INB inverter
+delays the reset half. The QB pull-down enable MNBD keeps its gate on IN.
+
+4.2 Device sizes
+----------------
+
+The devices of ``wake_lsb`` are listed in the following table. The pull-down
+of candidate B is the pair of half inputs MNS and MNR, and the halved fault
+case halves both.
+
+======  ====  ==========================  ======  ======  ==  ==================
+Device  Kind  Function                    w (um)  l (um)  ng  Drain, gate, source
+======  ====  ==========================  ======  ======  ==  ==================
+MPI     pmos  input inverter              3.0     0.13    2   INB, IN, VDDL
+MNI     nmos  input inverter              1.5     0.13    1   INB, IN, VSS
+MNS     nmos  set input (pull-down)       2.0     0.13    2   XS, IN, VSS
+MNSC    nmos  set cut                     1.0     0.13    1   DS, QB, XS
+MPS1    pmos  set mirror diode            0.3     0.13    1   DS, DS, VDDH
+MPS2    pmos  set mirror output           0.6     0.13    1   OUT, DS, VDDH
+MPSR    pmos  set diode restore           0.3     0.13    1   DS, QB, VDDH
+MNR     nmos  reset input (pull-down)     2.0     0.13    2   XR, INB, VSS
+MNRC    nmos  reset cut                   1.0     0.13    1   DR, OUT, XR
+MPR1    pmos  reset mirror diode          0.3     0.13    1   DR, DR, VDDH
+MPR2    pmos  reset mirror output         0.6     0.13    1   QB, DR, VDDH
+MPRR    pmos  reset diode restore         0.3     0.13    1   DR, OUT, VDDH
+MPLQ    pmos  latch, OUT pull-up          0.3     0.13    1   OUT, QB, VDDH
+MNLQ    nmos  latch, OUT pull-down        1.5     0.13    1   OUT, QB, YQ
+MNQD    nmos  OUT pull-down enable        2.0     0.25    2   YQ, INB, VSS
+MNLW    nmos  weak OUT pull-down          0.15    2.0     1   OUT, QB, VSS
+MPLB    pmos  latch, QB pull-up           0.6     0.13    1   QB, OUT, VDDH
+MNLB    nmos  latch, QB pull-down         0.5     0.13    1   QB, OUT, YB
+MNBD    nmos  QB pull-down enable         0.3     0.13    1   YB, IN, VSS
+======  ====  ==========================  ======  ======  ==  ==================
+
+``wake_lsbd`` holds the same devices, except that the gate of MNS is on IND,
+and adds the two devices in the following table.
+
+======  ====  ==========================  ======  ======  ==  ==================
+Device  Kind  Function                    w (um)  l (um)  ng  Drain, gate, source
+======  ====  ==========================  ======  ======  ==  ==================
+MPT     pmos  set-path transmission gate  3.0     0.13    2   IND, VSS, IN
+MNT     nmos  set-path transmission gate  3.0     0.13    2   IND, VDDL, IN
+======  ====  ==========================  ======  ======  ==  ==================
+
+The bulk of MPI and MPT is VDDL, that of every other PMOS is VDDH, and that
+of every NMOS is VSS.
+
+4.3 Comparison
+--------------
+
+``make compare`` runs ``benches/study/compare.py``, which simulates the
+schematic netlists of variants a, b and bd with the project's pulse and idle
+benches through ``signoff sim signoff/study.toml``. Each candidate is run on
+the pulse bench at all 15 corners, VDDH 1.08 and 1.32 V and VDDL 0.7, 0.95
+and 1.2 V, on the idle bench at all 15 corners, VDDH 1.08 and 1.32 V and VDDL
+0.7 and 1.2 V, and on the pulse bench at ss_cold, VDDH 1.08 and 1.32 V and
+VDDL 0.7 V with mismatch seeds 1 to 40, the seeds of the conversion_mc and
+width_mc rows. The script prints every ``signoff sim`` command that it runs,
+and the whole target took 5 min 8 s on four cores. It stops with an error
+when a run ends with a status other than 0 or 1, when a ``values.csv`` is
+missing or garbled, when a point or seed lacks a figure, or when a trip-point
+run fails.
+
+The conversion and width error are listed in the following table
+(``make compare``). The width error over seeds is the worst of the 80 seeded
+runs.
+
+============  ==========  ================================  ====================  ==================================
+Candidate     Converted   Width error, nominal (ps)         Width error, ss_cold  Width error, seeds (ps)
+                                                            nominal (ps)
+============  ==========  ================================  ====================  ==================================
+A             90 of 90    464.2 at ss_hot, 1.08/1.2 V       384.5 at 1.08/1.2 V   662.3 at 1.32/0.7 V, seed 26
+B             90 of 90    167.5 at fs_cold, 1.32/0.7 V      84.2 at 1.32/0.7 V    176.2 at 1.32/0.7 V, seed 37
+B with delay  90 of 90    77.5 at fs_cold, 1.32/0.7 V       65.9 at 1.08/0.7 V    217.1 at 1.08/0.7 V, seed 31
+============  ==========  ================================  ====================  ==================================
+
+Every candidate converts at every nominal point and on every seed, so there
+is no failing conversion point and the table gives the count. Candidate
+A misses the width row by its nominal figure and the width_mc row by its
+seeds, as in section 3. Both B variants meet both rows and the 230 ps budget
+of architecture section 3.1 for the nominal width error at ss_cold.
+
+The matched delay brings the nominal width error down from 167.5 to 77.5 ps,
+but it raises the worst seed from 176.2 to 217.1 ps. The seeds lie at
+ss_cold and VDDL 0.7 V, where the transmission gate conducts weakly and its
+delay is at its largest, so the gate corrects more there than at the corners
+where the nominal figure is taken.
+
+Delay, energy and idle current are listed in the following table
+(``make compare``). The delay is the worst over the 30 points at VDDL 0.7 V,
+the energy the worst at tt and VDDH 1.32 V over VDDL 0.7 and 1.2 V, and the
+idle current the worst of the four supply points at tt and at ff_hot.
+
+============  =========================  ===================  ========  ===========
+Candidate     Delay (ns)                 Energy, tt, 1.32 V   Idle, tt  Idle, ff_hot
+                                         (pJ)                 (nA)      (nA)
+============  =========================  ===================  ========  ===========
+A             1.095 at ss_cold 1.32/0.7  1.480 at VDDL 1.2    6.10      291.5
+B             0.935 at ss_cold 1.08/0.7  1.584 at VDDL 0.7    7.32      316.0
+B with delay  0.988 at ss_cold 1.08/0.7  1.583 at VDDL 0.7    7.42      316.6
+============  =========================  ===================  ========  ===========
+
+Every figure meets its row. The idle currents are the whole block's and lie
+at VDDH 1.32 V and VDDL 1.2 V. Less the chain alone (287.27 nA at ff_hot,
+section 2.5, ``make sizing``), candidate B's shifter and input inverter draw
+about 29 nA at ff_hot, within the 30 nA that architecture section 3.2 budgets
+for both. Their energy is about 0.15 pJ per pulse (1.584 pJ less the load's
+0.871 pJ and the chain's own 0.566 pJ of section 2.5), which exceeds the
+0.12 pJ budgeted for the two by about 0.03 pJ, while the block stays within
+2 pJ.
+
+4.4 Trip-point ratio
+--------------------
+
+``benches/ls_ratio.py`` measures r inside the whole ``wake_drv`` netlist, at
+the corner and seed of a pulse run that ``signoff sim`` made. It takes the
+deck's model sections, seed, temperature and supplies up to its
+``.include cells.spice``, and the cells that the run simulated. The probed
+devices keep their place in the netlist, so every seed draws the same
+mismatch as the pulse run. A 0 V source in the drain of each probed device
+measures its current, and sources hold the probe's nodes. r is the driving
+current over the opposing current, both with OUT held at VDDH/2, at VDDH
+1.32 V and VDDL 0.7 V.
+
+* Candidate A: IN is low, so INB and the gate of MN2 are at VDDL. DIO is held
+  at 0 V. r is the current of MN2 over that of MP2, as in section 1.5.
+* Candidate B: IN is at VDDL and QB is held at VDDH, as at the start of a set.
+  r is the current that MPS2 delivers over the current of MNLQ and MNLW. The
+  opposing device is the NMOS MNLW, because the halves of candidate B pull
+  their latch nodes up, and the reset half has no opposing device.
+
+The ratios are listed in the following table (``make compare``), for the
+nominal seed and as the range over seeds 1 to 40. For candidate A the
+nominal figures equal those of section 1.5, which ``make ls-sizing`` measures
+on the two devices alone, to the second decimal.
+
+============  =======  ==========  =============  ==========  ===============
+Candidate     Corner   r, nominal  r, seeds       r, halved   r, halved, seeds
+============  =======  ==========  =============  ==========  ===============
+A             ss_cold  1.74        1.44 to 2.13   0.74        0.57 to 0.98
+A             ss       2.79        2.36 to 3.32   1.20        0.95 to 1.53
+A             ss_hot   3.84        3.30 to 4.47   1.68        1.36 to 2.08
+A             sf_cold  1.99        1.67 to 2.39   0.88        0.69 to 1.13
+B             ss_cold  4.87        3.90 to 6.03   2.51        1.83 to 3.43
+B             ss       7.14        6.02 to 8.35   3.95        3.03 to 5.20
+B             ss_hot   9.33        8.24 to 10.50  5.67        4.54 to 7.21
+B             sf_cold  5.89        4.78 to 7.40   3.09        2.30 to 4.29
+B with delay  ss_cold  4.87        4.10 to 5.58   2.51        1.90 to 3.13
+B with delay  ss       7.14        6.32 to 7.87   3.95        3.15 to 4.74
+B with delay  ss_hot   9.33        8.59 to 10.13  5.67        4.71 to 6.58
+B with delay  sf_cold  5.89        5.01 to 6.73   3.09        2.38 to 3.83
+============  =======  ==========  =============  ==========  ===============
+
+The worst r over corners and seeds is 1.44 for candidate A (ss_cold, seed 15)
+and 3.90 for candidate B (ss_cold, seed 26), both above the floor of 1.25.
+For candidate B the floor does not set the pull-down width. The width_mc row
+does, as the halved pull-down of section 4.5 shows.
+
+4.5 Halved pull-down
+--------------------
+
+The same command runs each candidate with its pull-down halved (MN2 for
+candidate A, MNS and MNR for candidate B), keeping the finger count, at
+ss_cold, ss, ss_hot and sf_cold with VDDH 1.08 and 1.32 V and VDDL 0.7 V,
+and at ss_cold with seeds 1 to 40. The results are listed in the following
+table (``make compare``).
+
+============  ===============================  =================================
+Candidate     Conversion, halved, nominal      Width error, halved, seeds (ps)
+============  ===============================  =================================
+A             fails at ss_cold, 1.08 and       none, seeds do not convert
+              1.32 V; converts at ss, ss_hot
+              and sf_cold
+B             converts at every point          694.6 at 1.32/0.7 V, seed 15
+B with delay  converts at every point          783.8 at 1.32/0.7 V, seed 1
+============  ===============================  =================================
+
+With candidate A the halved pull-down fails conversion at ss_cold, which is
+the failing point that the fault of finding R1 needs. With candidate B it
+does not fail conversion at any ss point, because r stays at 1.83 or more,
+and the design is not weakened to make it fail. The halved pull-down does
+miss the width_mc row by a wide margin, so the full width is what that row
+needs.
+
+4.6 VDDL off and power-up
+-------------------------
+
+``make ls-power-b`` runs the check of section 1.7 on candidate B: VDDH is
+swept from 1.32 V down to 0.12 V with VDDL at 0 V and IN low, once from OUT
+low and once from OUT high, and the largest OUT/VDDH is reported in the
+following table. The load on OUT is the inverter of section 1.3.
+
+=======  ================  ================
+Corner   From OUT low      From OUT high
+=======  ================  ================
+tt       0.004             0.004
+ss_cold  0.002             0.002
+ff_hot   0.018             0.018
+=======  ================  ================
+
+Candidate B meets the requirement of architecture section 3.4 at the three
+corners from both starting states, where candidate A holds OUT at 1.000 VDDH
+from OUT high (section 1.7).
+
+``make ls-ramp`` ramps VDDH from 0 V to 1.32 V over 10 ns, 1 us and 100 us
+with VDDL at 0 V and IN low, for candidates A and B. It reports the largest
+OUT/VDDH once VDDH has passed 0.66 V, and OUT/VDDH at the end of a run that
+holds VDDH at 1.32 V for as long again, in the following table. The target
+exits with an error, because both candidates exceed 0.1 VDDH on some ramp.
+
+=======  ======  ===============  ===============  ===============  ===============
+Corner   Ramp    A, largest       A, at the end    B, largest       B, at the end
+=======  ======  ===============  ===============  ===============  ===============
+tt       10 ns   0.521            0.521            0.541            0.003
+tt       1 us    0.520            0.501            0.003            0.000
+tt       100 us  0.424            0.337            0.000            0.000
+ss_cold  10 ns   0.513            0.513            0.563            0.000
+ss_cold  1 us    0.518            0.518            0.473            0.000
+ss_cold  100 us  0.520            0.515            0.000            0.000
+ff_hot   10 ns   0.524            0.516            0.548            0.003
+ff_hot   1 us    0.483            0.365            0.003            0.001
+ff_hot   100 us  0.186            0.180            0.001            0.001
+=======  ======  ===============  ===============  ===============  ===============
+
+Candidate B always ends with OUT low. On the 10 ns ramps, and on the 1 us
+ramp at ss_cold, its nodes still sit near half of VDDH from capacitive
+sharing when VDDH passes 0.66 V, and OUT falls only once the devices turn on.
+Candidate A ends between 0.18 and 0.52 VDDH on every ramp.
+
+4.7 Recommendation
+------------------
+
+Candidate B without the matched delay is recommended. Its worst width error
+over the nominal points and the 40 seeds is the least of the three (176.2 ps,
+against 217.1 ps with the delay and 662.3 ps for candidate A), it meets every
+other row on the schematic, and it holds OUT low with VDDL off from both
+starting states. Against the variant with the delay it also has two devices
+fewer and loads IN with no transmission gate. ``benches/study/compare.py`` makes the same choice: B
+meets every row, the 230 ps budget and the r floor with the least worst width
+error.
+
+The recommended cell departs from the architecture's description in its
+details. Section 3.1 describes two self-cutting halves and a small latch
+skewed to power up reset. In ``wake_lsb`` the skew comes from the latch
+enables MNQD and MNBD, whose gates are on INB and IN in the VDDL domain, and
+from the weak pull-down MNLW, and each half has a restore device (MPSR, MPRR)
+besides its cut. These devices are not in the architecture and are to be
+reviewed before the cell is kept.
+
+The following points stay open.
+
+* The halved pull-down does not fail conversion at ss with candidate B, so
+  the fault of finding R1 cannot be caught by the conversion row. Under that
+  finding the entry stays and is listed as a miss, with r of 3.90 or more at
+  every ss point.
+* The shifter's energy exceeds its budget by about 0.03 pJ (section 4.3).
+* On VDDH ramps of 10 ns, and of 1 us at ss_cold, OUT passes through half of
+  VDDH before it settles low (section 4.6).
+* Every figure is on the schematic. The seeds cover ss_cold only, and the
+  40-seed power-state run of architecture section 3.4 has not been made.
+
 5 Driver trade-off and baseline
 ===============================
 
