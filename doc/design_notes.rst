@@ -726,10 +726,10 @@ seeds, as in section 3. Both B variants meet both rows and the 230 ps budget
 of architecture section 3.1 for the nominal width error at ss_cold.
 
 The matched delay brings the nominal width error down from 167.5 to 77.5 ps,
-but it raises the worst seed from 176.2 to 217.1 ps. The seeds lie at
-ss_cold and VDDL 0.7 V, where the transmission gate conducts weakly and its
-delay is at its largest, so the gate corrects more there than at the corners
-where the nominal figure is taken.
+but the worst seed rises from 176.2 to 217.1 ps, at the same ss_cold point
+where the nominal width error of that variant is 65.9 ps. The comparison
+reports the worst seed only, so it does not show whether the transmission
+gate widens the spread of the seeds or moves its centre.
 
 Delay, energy and idle current are listed in the following table
 (``make compare``). The delay is the worst over the 30 points at VDDL 0.7 V,
@@ -813,7 +813,7 @@ table (``make compare``).
 ============  ===============================  =================================
 Candidate     Conversion, halved, nominal      Width error, halved, seeds (ps)
 ============  ===============================  =================================
-A             fails at ss_cold, 1.08 and       none, seeds do not convert
+A             fails at ss_cold, 1.08 and       none, not every run converts
               1.32 V; converts at ss, ss_hot
               and sf_cold
 B             converts at every point          694.6 at 1.32/0.7 V, seed 15
@@ -880,9 +880,9 @@ over the nominal points and the 40 seeds is the least of the three (176.2 ps,
 against 217.1 ps with the delay and 662.3 ps for candidate A), it meets every
 other row on the schematic, and it holds OUT low with VDDL off from both
 starting states. Against the variant with the delay it also has two devices
-fewer and loads IN with no transmission gate. ``benches/study/compare.py`` makes the same choice: B
-meets every row, the 230 ps budget and the r floor with the least worst width
-error.
+fewer and loads IN with no transmission gate. ``benches/study/compare.py``
+makes the same choice, because B meets every row, the 230 ps budget and the
+r floor with the least worst width error.
 
 The recommended cell departs from the architecture's description in its
 details. Section 3.1 describes two self-cutting halves and a small latch
