@@ -3,15 +3,17 @@
 # ==============================================================================
 
 import klayout.db as db
+import pytest
 
 from witrail import rows
+from witrail.routing import RoutingError
 
 METALS = [("poly", 5), ("cont", 6), ("m1", 8), ("v1", 19), ("m2", 10), ("v2", 29), ("m3", 30),
           ("v3", 49), ("m4", 50), ("v4", 66), ("m5", 67)]
 
 
-def gate_nets(layout, top):
-    """Net of every gate poly shape, traced through contacts, metals and vias."""
+def trace(layout, top):
+    """Nets of a block traced through poly, contacts, metals and vias."""
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
     layers = {name: l2n.make_layer(layout.layer(number, 0), name) for name, number in METALS}
     order = [name for name, _ in METALS]
@@ -23,9 +25,22 @@ def gate_nets(layout, top):
         text = l2n.make_text_layer(layout.layer(number, 25), f"text{number}")
         l2n.connect(layers[name], text)
     l2n.extract_netlist()
-    circuit = l2n.netlist().circuit_by_name(top.name)
+    return l2n, layers, l2n.netlist().circuit_by_name(top.name)
+
+
+def gate_nets(layout, top):
+    """Net of every gate poly shape."""
+    l2n, layers, circuit = trace(layout, top)
     return {net.expanded_name() for net in circuit.each_net()
             if not l2n.shapes_of_net(net, layers["poly"], True).is_empty()}
+
+
+def supply_layers(layout, top, supply):
+    """Layers that carry a supply net; supplies run on Metal1 only."""
+    l2n, layers, circuit = trace(layout, top)
+    net = circuit.net_by_name(supply)
+    assert net is not None, f"no net {supply}"
+    return {name for name, layer in layers.items() if not l2n.shapes_of_net(net, layer, True).is_empty()}
 
 
 def test_short_device_in_a_tall_well_keeps_its_gate(tech):
@@ -42,3 +57,28 @@ def test_short_device_in_a_tall_well_keeps_its_gate(tech):
     top = rows.draw(tech, layout, "tall_well", devices, ["A", "Y", "Z"], ["A", "Z", "VDDH", "VSS"])
     nets = gate_nets(layout, top)
     assert not any("VDDH" in net or "VSS" in net for net in nets), nets
+
+
+def test_stacked_sources_stay_off_the_supplies(tech):
+    # MA and MP2 have sources on inner nets of a stack; only a source on the
+    # row's own supply may be tied to its ring
+    devices = [
+        ("MB", "sg13_lv_nmos", 1.0, 0.13, 1, "X", "B", "VSS", "nmos"),
+        ("MA", "sg13_lv_nmos", 1.0, 0.13, 1, "Y", "A", "X", "nmos"),
+        ("MP1", "sg13_lv_pmos", 1.0, 0.13, 1, "W", "A", "VDDH", "vddh"),
+        ("MP2", "sg13_lv_pmos", 1.0, 0.13, 1, "Y", "B", "W", "vddh"),
+    ]
+    layout = db.Layout()
+    layout.dbu = tech.dbu
+    top = rows.draw(tech, layout, "stacks", devices, ["A", "B", "X", "Y", "W"], ["A", "B", "Y", "VDDH", "VSS"])
+    for supply in ("VSS", "VDDH"):
+        assert supply_layers(layout, top, supply) <= {"m1", "cont"}, supply
+
+
+def test_supply_on_a_gate_fails(tech):
+    devices = [("MN", "sg13_lv_nmos", 1.0, 0.13, 1, "Y", "VDDH", "VSS", "nmos"),
+               ("MP", "sg13_lv_pmos", 1.0, 0.13, 1, "Y", "A", "VDDH", "vddh")]
+    layout = db.Layout()
+    layout.dbu = tech.dbu
+    with pytest.raises(RoutingError, match="VDDH on G"):
+        rows.draw(tech, layout, "tied", devices, ["A", "Y"], ["A", "Y", "VDDH", "VSS"])

@@ -291,7 +291,12 @@ class Channel:
         return level
 
     def finish(self):
-        width = self.tech.units(self.tech.rule("Mn_a")) + self.tech.units(0.1)
+        # Tracks are as wide as the via landings on them, so that two landings
+        # of one net close together leave no notch in the track.
+        tech = self.tech
+        cut = tech.units(tech.rule("Vn_a"))
+        end = tech.units(tech.rule("Vn_c1"))
+        width = metal_pad(tech, 4, db.Box(0, 0, cut + 2 * end, cut + 2 * end)).height()
         ends = {}
         for net, x, *_ in self.risers:
             ends.setdefault(net, []).append(x)

@@ -6,7 +6,7 @@ import klayout.db as db
 
 from .devices import Mos
 from .rings import around, mark_block
-from .routing import Channel, label, rect, stack, strap
+from .routing import Channel, RoutingError, label, rect, stack, strap
 
 SUPPLIES = {"VSS", "VDDL", "VDDH"}
 WELLS = {"vddl": "VDDL", "vddh": "VDDH"}
@@ -23,9 +23,10 @@ RISER_ROOM = 0.7
 class Placed:
     """A strapped device and its terminals in top-cell units."""
 
-    def __init__(self, name, nets, cell, pins, trans):
+    def __init__(self, name, nets, supply, cell, pins, trans):
         self.name = name
         self.nets = nets
+        self.supply = supply
         self.cell = cell
         self.trans = trans
         self.pins = {key: trans * box for key, box in pins.items()}
@@ -40,7 +41,7 @@ def place_row(layout, tech, parent, rows, flip, space, prefix):
     """Strapped devices side by side from x = 0, bottoms at y = 0."""
     placed = []
     x = 0
-    for name, dev, w, l, nf, drain, gate, source, _ in rows:
+    for name, dev, w, l, nf, drain, gate, source, group in rows:
         mos = Mos(tech, dev, w, l, nf)
         mos.draw(layout)
         cell, pins = strap(layout, tech, mos, f"{prefix}_{name.lower()}")
@@ -51,7 +52,8 @@ def place_row(layout, tech, parent, rows, flip, space, prefix):
             trans = db.Trans(x - box.left, -box.bottom)
         parent.insert(db.CellInstArray(cell.cell_index(), trans))
         pins = dict(pins, box=box)
-        placed.append(Placed(name, {"D": drain, "G": gate, "S": source}, cell, pins, trans))
+        supply = "VSS" if group == "nmos" else WELLS[group]
+        placed.append(Placed(name, {"D": drain, "G": gate, "S": source}, supply, cell, pins, trans))
         x += box.width() + space
     return placed
 
@@ -70,14 +72,14 @@ def tie_to_ring(cell, tech, pin, ring, upward):
         rect(cell, tech, "Metal1", box)
 
 
-def well_group(layout, tech, name, rows, space, prefix):
+def well_group(layout, tech, name, rows, space, prefix, supply):
     """PMOS devices in one n-well with their ntap ring and supply ties."""
     cell = layout.create_cell(name)
     placed = place_row(layout, tech, cell, rows, True, space, prefix)
     ring = around(tech, layout, cell, "ntap", tech.units(RISER_ROOM))
     ring.draw(cell)
     for device in placed:
-        if device.nets["S"] in SUPPLIES:
+        if device.nets["S"] == supply:
             tie_to_ring(cell, tech, device.pins["S"], ring, True)
     return cell, placed, ring
 
@@ -108,7 +110,7 @@ def draw(tech, layout, name, devices, signals, ports):
     for group, supply in WELLS.items():
         members = [row for row in devices if row[8] == group]
         if members:
-            groups.append((well_group(layout, tech, f"{name}_{group}", members, space, name), supply))
+            groups.append((well_group(layout, tech, f"{name}_{group}", members, space, name, supply), supply))
 
     channel_bottom = nmos_top + unit(0.4)
     channel = Channel(top, tech, channel_bottom, signals)
@@ -133,9 +135,11 @@ def draw(tech, layout, name, devices, signals, ports):
         below = device in pmos
         for key in ("G", "D", "S"):
             net = device.nets[key]
-            if net in SUPPLIES:
-                continue
-            riser(channel, tech, top, net, key, device.pins[key], device.pins["box"], below)
+            if net not in SUPPLIES:
+                riser(channel, tech, top, net, key, device.pins[key], device.pins["box"], below)
+            elif key != "S" or net != device.supply:
+                raise RoutingError(f"{name}: {device.name} has {net} on {key}; a supply may only be "
+                                   f"the source of a device in its own row or well")
     channel.finish()
 
     # substrate ring around the whole cell
@@ -143,7 +147,8 @@ def draw(tech, layout, name, devices, signals, ports):
     ring.draw(top)
     mark_block(top, tech, "ptap")
     for device in nmos:
-        tie_to_ring(top, tech, device.pins["S"], ring, False)
+        if device.nets["S"] == "VSS":
+            tie_to_ring(top, tech, device.pins["S"], ring, False)
 
     # ports
     side = lambda outer, inner: db.Box(inner.left, inner.top, inner.right, outer.top)
@@ -174,7 +179,8 @@ def riser(channel, tech, cell, net, key, pin, box, below):
         y = pin.bottom - unit(0.1) if below else pin.top + unit(0.1)
         low = 1
     else:
-        y = pin.center().y
+        # the source pad sits just past the bus's outer edge, clear of the drain bus
+        y = pin.center().y + (unit(0.15) if below else -unit(0.15))
         low = 1
     x = channel.pick(net, box.left - half, box.right + half, y)
     reach = unit(0.2)
