@@ -13,7 +13,7 @@ T {stage 2} 180 -200 0 0 0.3 0.3 {}
 T {stage 3} 380 -200 0 0 0.3 0.3 {}
 T {stage 4} 580 -200 0 0 0.3 0.3 {}
 T {Even stage count, Y follows A} -160 180 0 0 0.2 0.2 {}
-T {Stage widths from the sizing model, taper 4} -160 210 0 0 0.2 0.2 {}
+T {Stage widths from the sizing model, taper 3.64} -160 210 0 0 0.2 0.2 {}
 N -100 0 -20 0 {lab=A}
 N -20 -60 -20 0 {lab=A}
 N -20 0 -20 60 {lab=A}
@@ -85,7 +85,7 @@ C {lab_pin.sym} 60 60 0 1 {name=l6 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 100 0 3 0 {name=l7 sig_type=std_logic lab=S1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -60 0 0 {name=MP2
 l=0.13u
-w=4.0u
+w=3.64u
 ng=2
 m=1
 model=sg13_lv_pmos
@@ -93,7 +93,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 60 0 0 {name=MN2
 l=0.13u
-w=2.0u
+w=1.82u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -106,15 +106,15 @@ C {lab_pin.sym} 260 60 0 1 {name=l11 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 300 0 3 0 {name=l12 sig_type=std_logic lab=S2}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -60 0 0 {name=MP3
 l=0.13u
-w=16.0u
-ng=8
+w=13.23u
+ng=7
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 60 0 0 {name=MN3
 l=0.13u
-w=8.0u
+w=6.6u
 ng=4
 m=1
 model=sg13_lv_nmos
@@ -127,16 +127,16 @@ C {lab_pin.sym} 460 60 0 1 {name=l16 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 500 0 3 0 {name=l17 sig_type=std_logic lab=S3}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -60 0 0 {name=MP4
 l=0.13u
-w=64.0u
-ng=32
+w=48.0u
+ng=24
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 60 0 0 {name=MN4
 l=0.13u
-w=32.0u
-ng=16
+w=24.0u
+ng=12
 m=1
 model=sg13_lv_nmos
 spiceprefix=X

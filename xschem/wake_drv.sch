@@ -30,7 +30,7 @@ C {iopin.sym} -240 -240 0 1 {name=p5 lab=VSS}
 C {lab_pin.sym} -200 -300 0 1 {name=l1 sig_type=std_logic lab=VDDL}
 C {lab_pin.sym} -200 -270 0 1 {name=l2 sig_type=std_logic lab=VDDH}
 C {lab_pin.sym} -200 -240 0 1 {name=l3 sig_type=std_logic lab=VSS}
-C {wake_ls.sym} 0 0 0 0 {name=x1}
+C {wake_lsb.sym} 0 0 0 0 {name=x1}
 C {wake_chain.sym} 300 0 0 0 {name=x2}
 C {lab_pin.sym} 150 0 3 0 {name=l4 sig_type=std_logic lab=LS}
 C {lab_pin.sym} -20 -120 3 1 {name=l5 sig_type=std_logic lab=VDDL}
