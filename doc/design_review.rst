@@ -71,3 +71,53 @@ Gate current in the driver was suspected of exceeding the 20 nA idle limit
 at tt, 27 C. The planning probe measured 3.1 nA for the 3.5 taper and 6.1 nA
 for the 4.5 taper at 1.2 V, so that row keeps its margin. The project's own
 figure will come from the idle bench (pending ``wake_drv:spec:idle``).
+
+3 Review of the kept shifter
+============================
+
+Candidate B (``wake_lsb``) departs from architecture section 3.1 in its
+details. Its power-up skew comes from latch enables gated from the VDDL side
+(MNQD on INB, MNBD on IN) and a weak pull-down MNLW on its output, and each
+half has a diode-restore device besides its cut device. Before it was kept,
+the change was reviewed against the statement of work and the plan only, by a
+reviewer with no part in it, who worked concrete cases through the schematic
+in ngspice (study variant b48, candidate B ahead of the 24/48 um final stage).
+The findings are listed in the following table.
+
++-----+--------------------------------------------+----------+--------------------------------------------+--------------------------------------------+
+| No. | Failing case                               | Severity | Fix, or reason for none                    | Covered by                                 |
++=====+============================================+==========+============================================+============================================+
+| B1  | VDDL lost during a pulse. With IN and INB  | high     | A reset from the VDDH side that acts while | pending ``witrail:miss:vddl_loss_latch``   |
+|     | both low, QB loses its pull-down and stops |          | VDDL is absent. Until it is in, the case   | until the reset holds in every run         |
+|     | near 0.6 V at ss_cold, and MPLQ holds OUT  |          | stays a listed miss.                       |                                            |
+|     | high. 10 of 40 seeds at ss_cold and 1.32 V |          |                                            |                                            |
+|     | still hold OUT high after 20 ms.           |          |                                            |                                            |
++-----+--------------------------------------------+----------+--------------------------------------------+--------------------------------------------+
+| B2  | VDDH ramping with VDDL off. On a 10 ns     | medium   | None in the circuit yet. A VDDH ramp of    | ``make ls-ramp``; pending                  |
+|     | ramp OUT gives a full-swing pulse at tt,   |          | 10 us or slower kept OUT below 0.1 VDDH in | ``witrail:miss:power_up_fast_ramp``        |
+|     | ss_cold, sf_cold and fs_cold, and on 100   |          | the review runs, and faster ramps stay a   |                                            |
+|     | ns and 1 us ramps at ss_cold OUT exceeds   |          | listed miss.                               |                                            |
+|     | 0.1 VDDH on every seed.                    |          |                                            |                                            |
++-----+--------------------------------------------+----------+--------------------------------------------+--------------------------------------------+
+| B3  | Pull-down halved (design review R1). With  | medium   | None. The design is not weakened. The      | pending ``witrail:fault:halved_pulldown``  |
+|     | MNS and MNR at 1 um every ss and sf_cold   |          | conversion fault entry stays as a listed   |                                            |
+|     | point converts, the delay stays at most    |          | miss with the measured r (at least 1.83    |                                            |
+|     | 1.21 ns, and only width_mc fails (32 of 80 |          | over the seeds at ss_cold, 2.51 nominal).  |                                            |
+|     | seeds above 300 ps).                       |          |                                            |                                            |
++-----+--------------------------------------------+----------+--------------------------------------------+--------------------------------------------+
+| B4  | The pulse bench measured the first pulse   | low      | One conditioning pulse 10 ns ahead of the  | the pulse bench and its own tests          |
+|     | after the operating point. A later pulse   |          | measured one.                              |                                            |
+|     | is slower (194 against 176 ps width error  |          |                                            |                                            |
+|     | at ss_cold, seed 37).                      |          |                                            |                                            |
++-----+--------------------------------------------+----------+--------------------------------------------+--------------------------------------------+
+| B5  | The stretch row conversion_low (VDDL       | low      | None for the binding rows. The figures go  | the stretch row conversion_low in every    |
+|     | 0.5 V) misses in 12 of 30 runs and the     |          | into the design notes.                     | sign-off run                               |
+|     | notes did not say so.                      |          |                                            |                                            |
++-----+--------------------------------------------+----------+--------------------------------------------+--------------------------------------------+
+
+The reviewer checked the following cases and found no fault: the binding
+rows over all corners and supplies and over 40 seeds, idle at ff_hot over 40
+seeds (at most 285 nA), VDDL at 1.2 V above VDDH at 1.08 V, input pulses and
+glitches of 50 to 600 ps, a race between set and reset, IN held high for
+100 us, VDDL ramping up after VDDH with IN low, and static current in either
+input state.
