@@ -14,13 +14,19 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 .PHONY: wake_drv layouts check test signoff venv clean
 
+include make/netlist.mk
+-include make/sizing.mk
+include make/pex.mk
+-include make/study.mk
+-include make/tradeoff.mk
+
 # ------------------------------------------------------------------------------
 #  Main job
 # ------------------------------------------------------------------------------
 
 wake_drv: layouts netlist study-netlists
 
-layouts: $(GDS)/sample_nmos.gds $(GDS)/wake_ls.gds
+layouts: $(GDS)/sample_nmos.gds $(GDS)/wake_ls.gds $(GDS)/wake_drv.gds
 
 $(GDS)/sample_nmos.gds: layout/primitives.py $(wildcard witrail/*.py) | $(VENV)
 	$(PY) layout/primitives.py -o $(GDS)
@@ -28,10 +34,8 @@ $(GDS)/sample_nmos.gds: layout/primitives.py $(wildcard witrail/*.py) | $(VENV)
 $(GDS)/wake_ls.gds: layout/wake_ls.py $(wildcard witrail/*.py) | $(VENV)
 	$(PY) layout/wake_ls.py -o $@
 
-include make/netlist.mk
--include make/sizing.mk
--include make/study.mk
--include make/tradeoff.mk
+$(GDS)/wake_drv.gds: layout/wake_drv.py $(NETLIST_DIR)/wake_drv.spice $(wildcard witrail/*.py) | $(VENV)
+	$(PY) layout/wake_drv.py --netlist $(NETLIST_DIR)/wake_drv.spice -o $@
 
 # ------------------------------------------------------------------------------
 #  Environment

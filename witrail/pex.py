@@ -15,6 +15,11 @@ ENGINE = "2.5D"
 MODE = "RC"
 TOOL = "klayout-pex"
 
+# TICER drops only the nodes whose time constant is below 0.1 ps. Without it
+# the block's RC netlist has four times the resistors, and one pulse run costs
+# about 40 s instead of about 6 s.
+REDUCTION = ("ticer", "0.1p")
+
 
 class PexError(Exception):
     pass
@@ -133,6 +138,7 @@ def extract(kpex, gds, schematic, cell, out_dir, output, report):
     raw = out_dir / f"{cell}.kpex.spice"
     command = [kpex, "extract", "--pdk", "ihp-sg13g2", "--gds", str(gds), "--schematic", str(schematic),
                "--cell", cell, f"--{ENGINE}", "--mode", MODE, "--threads", "1",
+               "--reduce", REDUCTION[0], "--reduce-tau", REDUCTION[1],
                "--out-dir", str(out_dir / "run"), "--out-netlist", str(raw)]
     start = time.monotonic()
     with open(out_dir / "kpex.log", "w") as log:
@@ -153,6 +159,7 @@ def extract(kpex, gds, schematic, cell, out_dir, output, report):
         f"tool         {TOOL} {version}",
         f"engine       {ENGINE}",
         f"mode         {MODE}",
+        f"reduction    {REDUCTION[0]}, tau {REDUCTION[1]}s",
         f"layout       {gds}",
         f"schematic    {schematic}",
         f"netlist      {output}",
