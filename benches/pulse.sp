@@ -1,15 +1,18 @@
 * wake_drv pulse bench
 * ==============================================================================
-*  pulse.sp   one gating pulse through wake_drv into cload
+*  pulse.sp   conditioned gating pulse through wake_drv into cload
 * ==============================================================================
 
 * ------------------------------------------------------------------------------
 *  Timing
 * ------------------------------------------------------------------------------
 
-.param t_on   = 1n
-.param t_stop = 8n
-.param period = 1u
+* Two equal pulses, and every figure is taken on the second. The shifter's
+* inner nodes start higher after the operating point than after a pulse, so
+* a first pulse runs faster than later ones and would flatter the block.
+.param t_on    = 1n
+.param spacing = 10n
+.param t_stop  = 19n
 
 * ------------------------------------------------------------------------------
 *  Supplies, stimulus and load
@@ -19,7 +22,7 @@ VVDDH VDDH 0 {vdd}
 VVDDL VDDL 0 {vddl}
 VVSS  VSS  0 0
 
-VIN   IN   0 PULSE(0 {vddl} {t_on} {tin} {tin} {width - tin} {period})
+VIN   IN   0 PULSE(0 {vddl} {t_on} {tin} {tin} {width - tin} {spacing} 2)
 CLOAD OUT  0 {cload}
 
 Xdut IN OUT VDDL VDDH VSS wake_drv
@@ -28,6 +31,7 @@ Xdut IN OUT VDDL VDDH VSS wake_drv
 .tran 10p {t_stop}
 
 .control
+set num_threads=1
 run
 
 * ------------------------------------------------------------------------------
@@ -35,11 +39,12 @@ run
 * ------------------------------------------------------------------------------
 
 * Braced parameters are not evaluated in this block, so the levels and the
-* start of the pulse are read back from the sources themselves.
+* start and spacing of the pulses are read back from the sources themselves.
 let vddh_level = @vvddh[dc]
 let vddl_level = @vvddl[dc]
 let stimulus   = @vin[pulse]
-let t_start    = stimulus[2]
+let t_first    = stimulus[2]
+let t_second   = stimulus[2] + stimulus[6]
 let t_end      = time[length(time) - 1]
 
 let in_half    = 0.5 * vddl_level
@@ -47,20 +52,22 @@ let out_half   = 0.5 * vddh_level
 let out_low    = 0.1 * vddh_level
 let out_high   = 0.9 * vddh_level
 
-meas tran in_rise when v(in)=$&in_half rise=1
-meas tran in_fall when v(in)=$&in_half fall=1
+meas tran conditioning_fall when v(in)=$&in_half fall=1
+meas tran in_rise           when v(in)=$&in_half rise=2
+meas tran in_fall           when v(in)=$&in_half fall=2
 
-* The pulse window stays open for 3 ns after IN falls, the most delay that
+* Each pulse window stays open for 3 ns after IN falls, the most delay that
 * the specification allows, so that a slow but legal OUT still converts.
-let late = in_fall + 3n
+let quiet = conditioning_fall + 3n
+let late  = in_fall + 3n
 
 * ------------------------------------------------------------------------------
 *  Conversion
 * ------------------------------------------------------------------------------
 
-meas tran out_before max v(out) from=0 to=$&in_rise
+meas tran out_before max v(out) from=$&quiet   to=$&in_rise
 meas tran out_during max v(out) from=$&in_rise to=$&late
-meas tran out_after  min v(out) from=$&late to=$&t_end
+meas tran out_after  min v(out) from=$&late    to=$&t_end
 
 let converted = (out_before lt out_low) and (out_during gt out_high) and (out_after lt out_low)
 print converted
@@ -70,7 +77,8 @@ print converted
 * ------------------------------------------------------------------------------
 
 * A measure that finds nothing leaves its vector as it was, so each one is
-* preset to -1 and a crossing counts only when it is positive.
+* preset to -1 and a crossing counts only when it is positive. Every search
+* starts at in_rise, so that no edge of the conditioning pulse is taken.
 let out_rise      = -1
 let out_fall      = -1
 let out_rise_low  = -1
@@ -78,12 +86,12 @@ let out_rise_high = -1
 let out_fall_high = -1
 let out_fall_low  = -1
 
-meas tran out_rise      when v(out)=$&out_half rise=1
-meas tran out_fall      when v(out)=$&out_half fall=1
-meas tran out_rise_low  when v(out)=$&out_low  rise=1
-meas tran out_rise_high when v(out)=$&out_high rise=1
-meas tran out_fall_high when v(out)=$&out_high fall=1
-meas tran out_fall_low  when v(out)=$&out_low  fall=1
+meas tran out_rise      when v(out)=$&out_half rise=1 from=$&in_rise
+meas tran out_fall      when v(out)=$&out_half fall=1 from=$&in_rise
+meas tran out_rise_low  when v(out)=$&out_low  rise=1 from=$&in_rise
+meas tran out_rise_high when v(out)=$&out_high rise=1 from=$&in_rise
+meas tran out_fall_high when v(out)=$&out_high fall=1 from=$&in_rise
+meas tran out_fall_low  when v(out)=$&out_low  fall=1 from=$&in_rise
 
 * ------------------------------------------------------------------------------
 *  Delay, width and edge
@@ -117,12 +125,12 @@ end
 * ------------------------------------------------------------------------------
 
 * Source currents are negative while they deliver, hence the leading minus.
-meas tran charge_vddh integ i(vvddh) from=$&t_start to=$&t_end
-meas tran charge_vddl integ i(vvddl) from=$&t_start to=$&t_end
-meas tran idle_vddh   avg   i(vvddh) from=0 to=$&t_start
-meas tran idle_vddl   avg   i(vvddl) from=0 to=$&t_start
+meas tran charge_vddh integ i(vvddh) from=$&t_second to=$&t_end
+meas tran charge_vddl integ i(vvddl) from=$&t_second to=$&t_end
+meas tran idle_vddh   avg   i(vvddh) from=0 to=$&t_first
+meas tran idle_vddl   avg   i(vvddl) from=0 to=$&t_first
 
-let window    = t_end - t_start
+let window    = t_end - t_second
 let energy_pj = -1e12 * (vddh_level * (charge_vddh - idle_vddh * window) + vddl_level * (charge_vddl - idle_vddl * window))
 print energy_pj
 

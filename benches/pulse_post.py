@@ -77,7 +77,8 @@ def agreement(folder):
     measures = read_measures(log_path)
     in_rise, in_fall, converted = (need(measures, name, log_path) for name in STIMULUS)
     if pulse.in_rise is None or pulse.in_fall is None:
-        raise PostError(f"IN never crosses VDDL/2 = {0.5 * vddl:g} V both ways in {raw_path}")
+        raise PostError(f"IN does not cross VDDL/2 = {0.5 * vddl:g} V twice each way in {raw_path}, "
+                        f"so it lacks the conditioning or the measured pulse")
     if converted != pulse.converted:
         raise PostError(f"the deck gives converted = {converted:g} and numpy {pulse.converted}")
 

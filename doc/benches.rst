@@ -9,15 +9,28 @@ wake_drv testbenches
 1 Pulse bench
 =============
 
-The pulse bench ``benches/pulse.sp`` drives one gating pulse into
-``Xdut IN OUT VDDL VDDH VSS wake_drv`` and loads OUT with cload alone. Every
-source is ideal and sits in the bench. Sign-off supplies the models, the
-temperature, the seed, the cells and the parameters vdd, vddl, cload, tin and
-width, so the deck names no model file. The transient runs to 8 ns with a
-10 ps step and saves only v(in), v(out), v(vddh), v(vddl), i(vvddh) and
-i(vvddl).
+The pulse bench ``benches/pulse.sp`` drives two equal gating pulses into
+``Xdut IN OUT VDDL VDDH VSS wake_drv`` and loads OUT with cload alone. The
+first pulse conditions the level shifter, and every figure is taken on the
+second, the measured pulse. Every source is ideal and sits in the bench.
+Sign-off supplies the models, the temperature, the seed, the cells and the
+parameters vdd, vddl, cload, tin and width, so the deck names no model file.
+The transient runs to 19 ns with a 10 ps step on one thread
+(``set num_threads=1``) and saves only v(in), v(out), v(vddh), v(vddl),
+i(vvddh) and i(vvddl).
 
-1.1 Sources
+1.1 Conditioning pulse
+----------------------
+
+The inner node DS of the kept shifter (candidate B, ``wake_lsb``) settles
+higher at the operating point than after a pulse, so the first pulse after
+the operating point runs faster than later ones and understates the width
+error. Pulses in the receiver come every 10 ns or more. The bench therefore
+places one conditioning pulse 10 ns ahead of the measured pulse, the shortest
+spacing that the receiver uses. The effect on the width error is given in
+section 4.
+
+1.2 Sources
 -----------
 
 The bench holds the sources in the following table.
@@ -28,52 +41,76 @@ Source  Node   Value
 VVDDH   VDDH   {vdd}
 VVDDL   VDDL   {vddl}
 VVSS    VSS    0 V
-VIN     IN     trapezoid from 0 V to {vddl}, starting at 1 ns, edges of {tin},
-               flat top of {width - tin}, so 2 ns between the 50 % points
+VIN     IN     two trapezoids from 0 V to {vddl}, the first starting at 1 ns
+               and the second 10 ns later ({spacing}), each with edges of
+               {tin} and a flat top of {width - tin}, so 2 ns between the
+               50 % points
 CLOAD   OUT    {cload}
 ======  =====  ==================================================================
 
-1.2 Measures
+VIN is one ``PULSE`` source with a period of {spacing} and a pulse count of
+2, so a longer run adds no third pulse.
+
+1.3 Measures
 ------------
 
 ngspice does not evaluate braced parameters inside a ``.control`` block, so
-the block reads VDDH, VDDL and the start of the pulse back from the sources
-(``@vvddh[dc]``, ``@vvddl[dc]``, ``@vin[pulse]``) and passes thresholds and
-window bounds to ``meas`` as ``$&`` vectors. Each crossing is the first one
-in its direction over the whole run. The measures are listed in the
-following table.
+the block reads VDDH, VDDL, the start of the first pulse and the spacing back
+from the sources (``@vvddh[dc]``, ``@vvddl[dc]``, ``@vin[pulse]``) and passes
+thresholds and window bounds to ``meas`` as ``$&`` vectors. The IN crossings
+are counted over the whole run. Each OUT crossing is the first one in its
+direction from in_rise on (``from=``), so no edge of the conditioning pulse
+is ever taken. The measures are listed in the following table.
 
-=============  ====================================================  ========
-Measure        Definition                                            May fail
-=============  ====================================================  ========
-in_rise        IN rises through VDDL/2                               no
-in_fall        IN falls through VDDL/2                               no
-out_before     MAX of OUT from 0 to in_rise                          no
-out_during     MAX of OUT from in_rise to in_fall + 3 ns             no
-out_after      MIN of OUT from in_fall + 3 ns to the end of the run  no
-out_rise       OUT rises through VDDH/2                              yes
-out_fall       OUT falls through VDDH/2                              yes
-out_rise_low   OUT rises through 0.1 VDDH                            yes
-out_rise_high  OUT rises through 0.9 VDDH                            yes
-out_fall_high  OUT falls through 0.9 VDDH                            yes
-out_fall_low   OUT falls through 0.1 VDDH                            yes
-charge_vddh    INTEG of i(vvddh) from the pulse start to 8 ns        no
-charge_vddl    INTEG of i(vvddl) over the same window                no
-idle_vddh      AVG of i(vvddh) from 0 to the pulse start             no
-idle_vddl      AVG of i(vvddl) over the same window                  no
-=============  ====================================================  ========
+=================  =========================================================  ========
+Measure            Definition                                                 May fail
+=================  =========================================================  ========
+conditioning_fall  IN falls through VDDL/2 the first time                     no
+in_rise            IN rises through VDDL/2 the second time                    no
+in_fall            IN falls through VDDL/2 the second time                    no
+out_before         MAX of OUT from conditioning_fall + 3 ns to in_rise        no
+out_during         MAX of OUT from in_rise to in_fall + 3 ns                  no
+out_after          MIN of OUT from in_fall + 3 ns to the end of the run       no
+out_rise           OUT rises through VDDH/2 after in_rise                     yes
+out_fall           OUT falls through VDDH/2 after in_rise                     yes
+out_rise_low       OUT rises through 0.1 VDDH after in_rise                   yes
+out_rise_high      OUT rises through 0.9 VDDH after in_rise                   yes
+out_fall_high      OUT falls through 0.9 VDDH after in_rise                   yes
+out_fall_low       OUT falls through 0.1 VDDH after in_rise                   yes
+charge_vddh        INTEG of i(vvddh) from the start of the measured pulse     no
+                   to the end of the run
+charge_vddl        INTEG of i(vvddl) over the same window                     no
+idle_vddh          AVG of i(vvddh) from 0 to the start of the conditioning    no
+                   pulse
+idle_vddl          AVG of i(vvddl) over the same window                       no
+=================  =========================================================  ========
 
-The pulse window stays open for 3 ns after IN falls, which is the delay
+With the nominal stimulus the windows lie as listed in the following table.
+
+======  ===============  ========================================================
+Window  Time             Content
+======  ===============  ========================================================
+idle    0 to 1 ns        operating point, ahead of the conditioning pulse
+before  6.1 to 11.1 ns   quiet stretch between the two pulses
+during  11.1 to 16.1 ns  measured pulse, with up to 3 ns of delay after IN falls
+after   16.1 to 19 ns    end of the run
+energy  11 to 19 ns      whole measured pulse and both OUT edges
+======  ===============  ========================================================
+
+Each pulse window stays open for 3 ns after IN falls, which is the delay
 limit, so that a slow OUT that still meets the delay row counts as
-converted. A ``meas`` that finds nothing leaves its vector untouched, so each
-OUT crossing is preset to -1 and counts only when it is positive.
+converted. For the same reason the before window starts only 3 ns after the
+conditioning pulse falls, so that a slow but legal OUT fall of that pulse is
+not taken for a stuck OUT. A ``meas`` that finds nothing leaves its vector
+untouched, so each OUT crossing is preset to -1 and counts only when it is
+positive.
 
-1.3 Figures
+1.4 Figures
 -----------
 
 The bench prints the figures in the following table, each as
 "name = number". The agreement figures come from the post script
-(section 1.5) and are printed by it alone.
+(section 1.7) and are printed by it alone.
 
 ==============  ==========================================================  ==========================
 Figure          Definition                                                  Printed
@@ -86,22 +123,46 @@ edge_ps         slower of the 10 to 90 % rise and the 90 to 10 % fall       both
                                                                             four 10 and 90 % crossings
                                                                             exist
 energy_pj       VDDH times the VDDH charge plus VDDL times the VDDL         always
-                charge, each less its idle current times the 7 ns window
+                charge, each less its idle current times the 8 ns
+                energy window
 delay_agree_ps  larger of the two per-edge differences between the          both OUT edges exist
                 ``meas`` delay and the numpy delay
 width_agree_ps  difference between the ``meas`` and the numpy signed        both OUT edges exist
                 width error
 ==============  ==========================================================  ==========================
 
-A run in which OUT never rises or never falls still completes. The OUT
-crossings are the bench's ``may_fail``, and the run reports converted = 0
-and energy_pj, with no delay, width, edge or agreement figure.
+A run in which OUT never rises or never falls in the measured pulse still
+completes. The OUT crossings are the bench's ``may_fail``, and the run
+reports converted = 0 and energy_pj, with no delay, width, edge or agreement
+figure.
 
-1.4 Configuration
+1.5 Failed conditioning pulse
+-----------------------------
+
+The bench takes no figure from the conditioning pulse and does not judge it
+on its own. If that pulse leaves OUT above 0.1 VDDH into the before window,
+the run reports converted = 0. If it never lifts OUT, the measured pulse
+normally fails as well, and the run again reports converted = 0 and
+energy_pj alone. In the 120 runs of variant b48 at the 15 corners, VDDH 1.08
+and 1.32 V and VDDL 0.5, 0.7, 0.95 and 1.2 V, read from each run's
+``pulse.raw``, both pulses converted or both failed in every run
+(``signoff sim signoff/study.toml pulse -D variant=b48 --corner CORNERS --at
+vdd=1.08,1.32 --at vddl=0.5,0.7,0.95,1.2 --samples 0``, with CORNERS listing
+all 15).
+
+Between those VDDL points the measured pulse can convert where the
+conditioning pulse did not. Variant b48 did so at ss, VDDH 1.08 V and VDDL
+0.54 V, where OUT stayed low through the conditioning pulse and the measured
+pulse converted with a delay of 2.52 ns and a width error of 1262 ps
+(``signoff sim signoff/study.toml pulse -D variant=b48 --corner ss --at
+vdd=1.08 --at vddl=0.54 --samples 0``). The bench then reports converted = 1
+with a width error far past the 300 ps limit.
+
+1.6 Configuration
 -----------------
 
-The pulse and idle benches are entered in ``signoff/wake_drv.toml`` as listed
-in the following table.
+The pulse and idle benches are entered in ``signoff/wake_drv.toml`` and
+``signoff/study.toml`` as listed in the following table.
 
 =====  ===================  ===============================================  ================================
 Bench  Deck                 Post                                             may_fail
@@ -112,7 +173,7 @@ pulse  benches/pulse.sp     build/venv/bin/python benches/pulse_post.py      out
 idle   benches/idle.sp
 =====  ===================  ===============================================  ================================
 
-1.5 Post script
+1.7 Post script
 ---------------
 
 ``benches/pulse_post.py`` runs after each pulse run, in the project's root,
@@ -122,9 +183,11 @@ sign-off writes the deck's output to ``run.log``, from which the script takes
 the ``meas`` lines in_rise, in_fall, out_rise, out_fall and the printed
 converted. ``witrail/waves.py`` reads the raw file and finds the crossings
 again by linear interpolation between samples, with the same thresholds,
-directions and first-crossing rule as the deck. A sample exactly on a
-threshold flips the side, as in ngspice's measure. The supply levels are
-taken from v(vddh) and v(vddl) in the raw file.
+directions, crossing counts and windows as the deck. For the OUT crossings it
+drops every sample before in_rise and counts again from there, as ``meas``
+does with ``from=``. A sample exactly on a threshold flips the side, as in
+ngspice's measure. The supply levels are taken from v(vddh) and v(vddl) in
+the raw file.
 
 The script exits non-zero with a message on standard error, and prints no
 figure, in the following cases.
@@ -135,14 +198,17 @@ figure, in the following cases.
   backwards, or lacks one of the five vectors.
 * ``run.log`` lacks in_rise, in_fall or converted, or gives one name two
   different values.
-* numpy misses one of the two IN crossings.
+* IN in the raw file does not cross VDDL/2 twice in each direction, so the
+  conditioning or the measured pulse is missing.
 * The deck's converted differs from the one that numpy computes over the same
   windows.
-* ``meas`` and numpy disagree on whether an OUT crossing exists.
+* ``meas`` and numpy disagree on whether an OUT crossing of the measured
+  pulse exists.
 
 When both OUT crossings are missing on both sides, the script prints nothing
-and exits 0. The ``meas`` lines carry seven significant digits, so the
-agreement figures resolve about 0.001 ps.
+and exits 0. The ``meas`` lines carry seven significant digits, and the
+measured pulse lies between 11 and 15 ns, so the agreement figures resolve
+about 0.01 ps.
 
 2 Idle bench
 ============
@@ -155,31 +221,70 @@ magnitude of the VDDL source current, and the bench prints the larger total
 as ``current_na``, in nA. The current drawn from the IN source is not
 counted.
 
-3 Results on the schematic
-==========================
+3 Run cost
+==========
 
-The figures below come from the schematic netlist
-``build/netlist/wake_drv.spice``, written by ``make netlist`` from
-``xschem/wake_drv.sch`` of commit 43832bf (the first-cut ``wake_ls`` and the
-3.5-taper ``wake_chain``), with the benches of commit 1671914. No extracted
-netlist exists yet.
-
-3.1 Run cost
-------------
-
-One pulse run was timed on one core (``taskset``) from its run folder of
-``signoff sim signoff/wake_drv.toml pulse --corner ff_hot --schematic``, at
-VDDH 1.08 V and VDDL 0.7 V, with five repeats of ngspice and three of the
-post script. The times are listed in the following table.
+One pulse run of the conditioned bench was timed on one core on the
+schematic netlist ``build/netlist/wake_drv.spice``, written by ``make
+netlist`` from ``xschem/wake_drv.sch`` of commit 609e31e (candidate B
+``wake_lsb`` and the 24/48 um final stage). The command ``taskset -c 0
+signoff sim signoff/wake_drv.toml pulse --corner ss_cold --at vdd=1.32 --at
+vddl=0.7 --schematic -j 1 --out build/bench_work/timing`` made 41 runs, the
+nominal point and the 40 seeds of the mismatch rows, in 60.5 s of wall time.
+That is 1.48 s a run, including the post script and sign-off's own work. In
+the nominal run folder ngspice was then repeated five times and the post
+script three times, each under ``taskset -c 0``, with the times listed in
+the following table.
 
 ====================  ==============  ===========
 Step                  Wall time       Time points
 ====================  ==============  ===========
-ngspice, transient    0.35 to 0.53 s  820
-pulse_post.py         0.13 s
+ngspice, transient    1.00 to 1.47 s  1932
+pulse_post.py         0.17 to 0.18 s
 ====================  ==============  ===========
 
-3.2 Figures by corner
+The run holds 2.4 times the time points of the single-pulse bench (820 over
+8 ns), because the 10 ps step also caps the time step across the quiet
+stretch between the two pulses.
+
+4 Conditioned and first pulse
+=============================
+
+The following table compares the single-pulse bench of commit 1671914 with
+the conditioned bench on variant b48 (candidate B with the 24/48 um final
+stage) at ss_cold, VDDH 1.32 V and VDDL 0.7 V, at the nominal point and over
+40 seeds. Both columns come from ``signoff sim signoff/study.toml pulse -D
+variant=b48 --corner ss_cold --at vdd=1.32 --at vddl=0.7 --samples 40 -j 4``,
+run once with each version of ``benches/pulse.sp``.
+
+=============================  ================  ==================
+Figure                         First pulse       Conditioned pulse
+=============================  ================  ==================
+width_error_ps, nominal        84.93             104.02
+width_error_ps, worst seed     175.66 (seed 37)  193.74 (seed 37)
+delay_ns, nominal              0.7388            0.7383
+delay_ns, worst seed           0.8036            0.8039
+edge_ps, nominal               82.32             82.29
+energy_pj, nominal             1.4459            1.4470
+delay_agree_ps, worst seed     0.0005            0.0050
+width_agree_ps, worst seed     0.0007            0.0089
+=============================  ================  ==================
+
+The conditioned pulse widens the worst width error by 18.1 ps at seed 37 and
+the nominal one by 19.1 ps, and leaves delay, edge and energy almost
+unchanged.
+
+5 Results of the single-pulse bench
+===================================
+
+The figures below were taken with the single-pulse benches of commit
+1671914, which measured the first pulse after the operating point, on the
+schematic netlist ``build/netlist/wake_drv.spice`` written by ``make
+netlist`` from ``xschem/wake_drv.sch`` of commit 43832bf (the first-cut
+``wake_ls`` and the 3.5-taper ``wake_chain``). They are not renewed for the
+conditioned bench. No extracted netlist existed then.
+
+5.1 Figures by corner
 ---------------------
 
 The following table gives the worst nominal figure at three corners from
@@ -201,7 +306,7 @@ width_agree_ps (0.7, 1.2 V)     0.00061             0.00089             0.00090
 current_na (0.7, 1.2 V)         4.21 at 1.32/1.2    0.311 at 1.32/1.2   206.3 at 1.32/1.2
 ==============================  ==================  ==================  ==================
 
-3.3 Specification run
+5.2 Specification run
 ---------------------
 
 ``signoff run signoff/wake_drv.toml --only spec`` judged every row on the
@@ -232,16 +337,23 @@ area               none       no layout yet (stretch)                           
 The 18 runs that did not convert are all at VDDL 0.5 V, and each reported
 converted = 0 without voiding the run.
 
-4 Tests
+6 Tests
 =======
 
-``tests/test_waves.py`` holds 45 tests of ``witrail/waves.py`` and the post
-script. Each threshold (0.1 and 0.9 VDDH, VDDL/2 and VDDH/2) is tested with a
-waveform just above and just below it. Rising and falling edges are tested in
-both orders, the slower edge is picked with unequal delays in both orders,
-and an OUT that never falls gives converted 0 and no delay. The numpy delay
-on a hand-made ramp (``tests/cases/waves/converted``) equals the hand
-calculation, 0.5 ns rising and 0.95 ns falling, to within 1e-18 s. The post
-script is run on hand-made run folders, and a missing or garbled raw file, a
-missing log or measure, and each disagreement of section 1.5 must make it
-fail.
+``tests/test_waves.py`` holds 60 tests of ``witrail/waves.py`` and the post
+script, on waveforms that carry a conditioning and a measured pulse. Each
+threshold (0.1 and 0.9 VDDH, VDDL/2 and VDDH/2) is tested with a waveform
+just above and just below it, and so are the start of the before window and
+the start point of a crossing search. Rising and falling edges are tested in
+both orders, and the slower edge is picked with unequal delays in both
+orders. A conditioning pulse whose delays differ from those of the measured
+pulse must leave the measured delays unchanged. A measured pulse that never
+rises (only the conditioning pulse converts), or never falls, gives
+converted 0 and no delay, and so does a conditioning pulse that holds OUT
+high into the before window. The numpy delay on a hand-made two-pulse ramp
+(``tests/cases/waves/converted``) equals the hand calculation for the
+measured pulse, 0.5 ns rising and 0.95 ns falling, to within 1e-18 s, where
+the conditioning pulse would give 0.35 and 0.45 ns. The post script is run on
+hand-made run folders, and a missing or garbled raw file, a raw file with
+one IN pulse, a missing log or measure, a ``meas`` crossing taken from the
+conditioning pulse, and each disagreement of section 1.7 must make it fail.

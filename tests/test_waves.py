@@ -19,14 +19,23 @@ POST_SCRIPT = ROOT / "benches" / "pulse_post.py"
 VDDH  = 1.2
 VDDL  = 0.8
 STEP  = 1e-12
-END   = 8e-9
+END   = 19e-9
 NUDGE = 1e-6
 
-# Crossings of the hand-made ramp in converted/pulse_raw.txt, in s
-HAND_IN_RISE  = 1.0e-9 + 0.2e-9 * (0.4 / 0.8)
-HAND_IN_FALL  = 3.0e-9 + 0.2e-9 * (0.4 / 0.8)
-HAND_OUT_RISE = 1.5e-9 + 0.15e-9 * (0.6 / 0.9)
-HAND_OUT_FALL = 3.9e-9 + 0.3e-9 * (0.6 / 1.2)
+# 50 % points of the two IN rises, and the edge and width of both pulses
+FIRST  = 1.1e-9
+SECOND = 11.1e-9
+EDGE   = 0.2e-9
+WIDTH  = 2e-9
+
+# Start of the before window, 3 ns after the conditioning pulse falls
+QUIET = FIRST + WIDTH + waves.LATE
+
+# Crossings of the measured pulse of the hand-made ramp in converted/pulse_raw.txt, in s
+HAND_IN_RISE  = 11.0e-9 + 0.2e-9 * (0.4 / 0.8)
+HAND_IN_FALL  = 13.0e-9 + 0.2e-9 * (0.4 / 0.8)
+HAND_OUT_RISE = 11.5e-9 + 0.15e-9 * (0.6 / 0.9)
+HAND_OUT_FALL = 13.9e-9 + 0.3e-9 * (0.6 / 1.2)
 
 
 # ------------------------------------------------------------------------------
@@ -42,14 +51,16 @@ def trapezoid(time, middle, edge, width, top):
 
 def stimulus(top=VDDL):
     time = np.arange(0.0, END + STEP / 2, STEP)
-    return time, trapezoid(time, 1.1e-9, 0.2e-9, 2e-9, top)
+    return time, trapezoid(time, FIRST, EDGE, WIDTH, top) + trapezoid(time, SECOND, EDGE, WIDTH, top)
 
 
-def output(time, rise_delay=0.5e-9, fall_delay=0.7e-9, top=VDDH, floor=0.0):
-    """OUT lagging IN by the two delays at the 50 % points, then settling to floor."""
-    middle = 1.1e-9 + rise_delay
-    width = 2e-9 + fall_delay - rise_delay
-    wave = trapezoid(time, middle, 0.1e-9, width, top)
+def output(time, rise_delay=0.5e-9, fall_delay=0.7e-9, top=VDDH, floor=0.0, conditioning=(0.3e-9, 0.4e-9)):
+    """OUT of both pulses, the measured one lagging IN by the two delays and then settling to floor."""
+    first_rise, first_fall = conditioning
+    wave = trapezoid(time, FIRST + first_rise, 0.1e-9, WIDTH + first_fall - first_rise, VDDH)
+    middle = SECOND + rise_delay
+    width = WIDTH + fall_delay - rise_delay
+    wave += trapezoid(time, middle, 0.1e-9, width, top)
     wave[time > middle + width + 0.1e-9] = floor
     return wave
 
@@ -100,6 +111,8 @@ def measure(time, wave_in, wave_out):
 def test_hand_ramp_delay():
     raw = waves.read_raw(CASE_DIR / "converted" / "pulse_raw.txt")
     pulse = measure(raw["time"], raw["v(in)"], raw["v(out)"])
+    assert (pulse.in_rise, pulse.in_fall) == pytest.approx((HAND_IN_RISE, HAND_IN_FALL), abs=1e-18)
+    assert (pulse.out_rise, pulse.out_fall) == pytest.approx((HAND_OUT_RISE, HAND_OUT_FALL), abs=1e-18)
     assert pulse.delay_rise == pytest.approx(HAND_OUT_RISE - HAND_IN_RISE, abs=1e-18)
     assert pulse.delay_fall == pytest.approx(HAND_OUT_FALL - HAND_IN_FALL, abs=1e-18)
     assert pulse.delay == pytest.approx(0.95e-9, abs=1e-18)
@@ -116,11 +129,11 @@ def test_half_levels_just_past(rising, past, found):
             wave = np.array([0.0, 0.0, level + past, level + past])
         else:
             wave = np.array([2 * level, 2 * level, level - past, level - past])
-        crossing = waves.first_crossing(time, wave, level, rising)
+        crossing = waves.crossing(time, wave, level, rising)
         assert (crossing is not None) == found
         if found:
             assert 1e-9 < crossing <= 2e-9
-        assert waves.first_crossing(time, wave, level, not rising) is None
+        assert waves.crossing(time, wave, level, not rising) is None
 
 
 def test_sample_on_level_counts_once():
@@ -139,14 +152,91 @@ def test_edges_in_both_orders(order):
     else:
         wave = np.array([1.2, 1.2, 0.0, 1.2, 1.2])
         expected = (2.5e-9, 1.5e-9)
-    rise = waves.first_crossing(time, wave, 0.6, True)
-    fall = waves.first_crossing(time, wave, 0.6, False)
+    rise = waves.crossing(time, wave, 0.6, True)
+    fall = waves.crossing(time, wave, 0.6, False)
     assert (rise, fall) == pytest.approx(expected, abs=1e-18)
+
+
+def test_crossing_by_number():
+    time = np.arange(7) * 1e-9
+    wave = np.array([0.0, 1.2, 0.0, 0.0, 1.2, 0.0, 0.0])
+    assert waves.crossing(time, wave, 0.6, True, 1) == pytest.approx(0.5e-9, abs=1e-18)
+    assert waves.crossing(time, wave, 0.6, True, 2) == pytest.approx(3.5e-9, abs=1e-18)
+    assert waves.crossing(time, wave, 0.6, False, 2) == pytest.approx(4.5e-9, abs=1e-18)
+    assert waves.crossing(time, wave, 0.6, True, 3) is None
+
+
+@pytest.mark.parametrize("past, found", [(-NUDGE, True), (NUDGE, False)])
+def test_crossing_start_just_past_a_sample(past, found):
+    time = np.arange(5) * 1e-9
+    wave = np.array([0.0, 0.0, 1.2, 1.2, 1.2])
+    crossing = waves.crossing(time, wave, 0.6, True, start=1e-9 + past * 1e-9)
+    assert (crossing is not None) == found
+    if found:
+        assert crossing == pytest.approx(1.5e-9, abs=1e-18)
+
+
+def test_crossing_count_starts_again_at_start():
+    time = np.arange(7) * 1e-9
+    wave = np.array([0.0, 1.2, 0.0, 0.0, 1.2, 0.0, 0.0])
+    assert waves.crossing(time, wave, 0.6, True, start=2.5e-9) == pytest.approx(3.5e-9, abs=1e-18)
+    assert waves.crossing(time, wave, 0.6, True, 2, start=2.5e-9) is None
+    assert waves.crossing(time, wave, 0.6, True, start=6e-9) is None
 
 
 # ------------------------------------------------------------------------------
 #  Pulse
 # ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("conditioning", [(0.2e-9, 0.3e-9), (1.0e-9, 0.2e-9)])
+def test_second_pulse_is_measured(conditioning):
+    time, wave_in = stimulus()
+    pulse = measure(time, wave_in, output(time, 0.6e-9, 0.7e-9, conditioning=conditioning))
+    assert pulse.in_rise == pytest.approx(SECOND, abs=1e-15)
+    assert pulse.in_fall == pytest.approx(SECOND + WIDTH, abs=1e-15)
+    assert pulse.delay_rise == pytest.approx(0.6e-9, abs=1e-15)
+    assert pulse.delay_fall == pytest.approx(0.7e-9, abs=1e-15)
+    assert pulse.width_error == pytest.approx(0.1e-9, abs=1e-15)
+    assert pulse.converted == 1
+
+
+def test_only_first_pulse_converts():
+    time, wave_in = stimulus()
+    wave_out = output(time, top=0.0)
+    pulse = measure(time, wave_in, wave_out)
+    assert waves.crossing(time, wave_out, 0.5 * VDDH, True) is not None
+    assert pulse.out_rise is None and pulse.out_fall is None
+    assert pulse.converted == 0
+    assert pulse.delay is None
+
+
+def test_only_second_pulse_converts():
+    time, wave_in = stimulus()
+    wave_out = output(time)
+    wave_out[time < SECOND] = 0.0
+    pulse = measure(time, wave_in, wave_out)
+    assert pulse.delay == pytest.approx(0.7e-9, abs=1e-15)
+    assert pulse.converted == 1
+
+
+def test_first_pulse_left_high_does_not_convert():
+    time, wave_in = stimulus()
+    wave_out = output(time)
+    wave_out[(time > FIRST + 1e-9) & (time < SECOND + 1e-9)] = VDDH
+    pulse = measure(time, wave_in, wave_out)
+    assert pulse.out_rise is None
+    assert pulse.out_fall is not None
+    assert pulse.converted == 0
+
+
+def test_one_input_pulse_is_not_measured():
+    time, wave_in = stimulus()
+    wave_in[time > SECOND - 1e-9] = 0.0
+    pulse = measure(time, wave_in, output(time))
+    assert pulse.in_rise is None and pulse.in_fall is None
+    assert not pulse.both_edges
+    assert pulse.converted == 0
+
 
 @pytest.mark.parametrize("rise_delay, fall_delay", [(0.5e-9, 0.9e-9), (0.9e-9, 0.5e-9)])
 def test_slower_edge_in_both_orders(rise_delay, fall_delay):
@@ -170,7 +260,7 @@ def test_output_falling_first_does_not_convert():
 def test_never_falls():
     time, wave_in = stimulus()
     wave_out = output(time)
-    wave_out[time > 2e-9] = VDDH
+    wave_out[time > SECOND + 1e-9] = VDDH
     pulse = measure(time, wave_in, wave_out)
     assert pulse.out_rise is not None
     assert pulse.out_fall is None
@@ -191,7 +281,15 @@ def test_high_level_just_past(past, converted):
 def test_low_level_before_just_past(past, converted):
     time, wave_in = stimulus()
     wave_out = output(time)
-    wave_out[(time > 0.2e-9) & (time < 0.4e-9)] = 0.1 * VDDH + past
+    wave_out[(time > 8e-9) & (time < 8.2e-9)] = 0.1 * VDDH + past
+    assert measure(time, wave_in, wave_out).converted == converted
+
+
+@pytest.mark.parametrize("end, converted", [(QUIET - 2 * STEP, 1), (QUIET + 2 * STEP, 0)])
+def test_before_window_start(end, converted):
+    time, wave_in = stimulus()
+    wave_out = output(time)
+    wave_out[(time > QUIET - 0.5e-9) & (time < end)] = VDDH
     assert measure(time, wave_in, wave_out).converted == converted
 
 
@@ -217,7 +315,9 @@ def test_input_half_level_just_past(past, found):
     pulse = measure(time, wave_in, output(time))
     assert (pulse.in_rise is not None and pulse.in_fall is not None) == found
     assert pulse.both_edges == found
-    if not found:
+    if found:
+        assert SECOND < pulse.in_rise < SECOND + EDGE
+    else:
         assert pulse.converted == 0
 
 
@@ -267,7 +367,7 @@ def test_garbled_raw_fails(tmp_path, kind):
 def test_ascii_with_a_word_fails(tmp_path):
     path = tmp_path / "pulse.raw"
     text = (CASE_DIR / "converted" / "pulse_raw.txt").read_text()
-    path.write_text(text.replace("\t1.65e-9", "\t1.65e-9x"))
+    path.write_text(text.replace("\t11.65e-9", "\t11.65e-9x"))
     with pytest.raises(waves.WaveError, match="not a number"):
         waves.read_raw(path)
 
@@ -302,6 +402,21 @@ def test_post_never_falls_prints_nothing(tmp_path):
     assert result.stdout == ""
 
 
+def test_post_first_only_prints_nothing(tmp_path):
+    result = run_post(case_folder(tmp_path, "first_only"))
+    assert result.returncode == 0, result.stderr
+    assert result.stdout == ""
+
+
+def test_post_claims_a_rise_of_the_conditioning_pulse(tmp_path):
+    folder = case_folder(tmp_path, "first_only")
+    with open(folder / "run.log", "a") as log:
+        log.write("out_rise            =  1.450000e-09\n")
+    result = run_post(folder)
+    assert result.returncode != 0
+    assert "out_rise" in result.stderr
+
+
 def test_post_agrees_with_itself_on_a_fine_pulse(tmp_path):
     time, wave_in = stimulus()
     wave_out = output(time, 0.6e-9, 0.8e-9)
@@ -318,6 +433,12 @@ def drop(folder, name):
     (folder / name).unlink()
 
 
+def one_input_pulse(folder):
+    raw = waves.read_raw(folder / "pulse.raw")
+    raw["v(in)"][raw["time"] > SECOND - 1e-9] = 0.0
+    write_raw(folder / "pulse.raw", raw)
+
+
 def replace(path, old, new):
     text = path.read_text()
     assert old in text
@@ -328,6 +449,7 @@ SPOILED_RUNS = {
     "no raw file":     (lambda folder: drop(folder, "pulse.raw"), "cannot read raw file"),
     "raw header only": (lambda folder: (folder / "pulse.raw").write_text("Title: * test\nFlags: real\n"),
                         "not an ngspice raw file"),
+    "one IN pulse":    (one_input_pulse, "twice each way"),
     "no log":          (lambda folder: drop(folder, "run.log"), "cannot read the deck's log"),
     "no in_fall":      (lambda folder: replace(folder / "run.log", "in_fall ", "in_fell "),
                         "no line 'in_fall = number'"),

@@ -11,8 +11,11 @@ HALF = 0.5
 LOW  = 0.1
 HIGH = 0.9
 
-# The pulse window stays open this long after IN falls, as in benches/pulse.sp
+# Each pulse window stays open this long after IN falls, as in benches/pulse.sp
 LATE = 3e-9
+
+# The bench's first pulse only conditions the shifter, and the second is measured
+MEASURED = 2
 
 HEADER_ENDS = (b"Binary:\n", b"Values:\n")
 
@@ -124,11 +127,22 @@ def crossings(time, wave, level):
     return times, above[after]
 
 
-def first_crossing(time, wave, level, rising):
-    """Time of the first rising (or falling) crossing, or None."""
+def crossing(time, wave, level, rising, number=1, start=None):
+    """Time of the number-th rising (or falling) crossing from start on, or None.
+
+    Samples before start are dropped and the count begins again after them,
+    as in an ngspice measure with from=start.
+    """
+    time, wave = np.asarray(time, dtype=float), np.asarray(wave, dtype=float)
+    if start is not None:
+        kept = time >= start
+        time, wave = time[kept], wave[kept]
+    if len(time) < 2:
+        return None
+
     times, rises = crossings(time, wave, level)
     chosen = times[rises == rising]
-    return float(chosen[0]) if len(chosen) else None
+    return float(chosen[number - 1]) if len(chosen) >= number else None
 
 
 def extreme(time, wave, start, stop, kind):
@@ -177,23 +191,29 @@ class Pulse:
 
 
 def measure_pulse(time, wave_in, wave_out, vddl, vddh):
-    """Crossings and conversion of one pulse, with the bench's levels and windows."""
+    """Crossings and conversion of the measured pulse, with the bench's levels and windows."""
     time = np.asarray(time, dtype=float)
     wave_in = np.asarray(wave_in, dtype=float)
     wave_out = np.asarray(wave_out, dtype=float)
     if not len(time) == len(wave_in) == len(wave_out) or len(time) < 2:
         raise WaveError("time, IN and OUT differ in length or hold fewer than two points")
 
-    in_rise = first_crossing(time, wave_in, HALF * vddl, True)
-    in_fall = first_crossing(time, wave_in, HALF * vddl, False)
-    out_rise = first_crossing(time, wave_out, HALF * vddh, True)
-    out_fall = first_crossing(time, wave_out, HALF * vddh, False)
+    # IN crossings
+    conditioning_fall = crossing(time, wave_in, HALF * vddl, False, MEASURED - 1)
+    in_rise = crossing(time, wave_in, HALF * vddl, True, MEASURED)
+    in_fall = crossing(time, wave_in, HALF * vddl, False, MEASURED)
+    if None in (conditioning_fall, in_rise, in_fall):
+        return Pulse(in_rise, in_fall, None, None, 0)
 
-    converted = 0
-    if in_rise is not None and in_fall is not None:
-        late = in_fall + LATE
-        converted = int(
-            extreme(time, wave_out, 0.0, in_rise, "max") < LOW * vddh
-            and extreme(time, wave_out, in_rise, late, "max") > HIGH * vddh
-            and extreme(time, wave_out, late, time[-1], "min") < LOW * vddh)
+    # OUT crossings of the measured pulse
+    out_rise = crossing(time, wave_out, HALF * vddh, True, start=in_rise)
+    out_fall = crossing(time, wave_out, HALF * vddh, False, start=in_rise)
+
+    # Conversion
+    quiet = conditioning_fall + LATE
+    late = in_fall + LATE
+    converted = int(
+        extreme(time, wave_out, quiet, in_rise, "max") < LOW * vddh
+        and extreme(time, wave_out, in_rise, late, "max") > HIGH * vddh
+        and extreme(time, wave_out, late, time[-1], "min") < LOW * vddh)
     return Pulse(in_rise, in_fall, out_rise, out_fall, converted)
