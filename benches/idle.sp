@@ -15,6 +15,7 @@ VIN   IN   0 0
 Xdut IN OUT VDDL VDDH VSS wake_drv
 
 .control
+set num_threads=1
 
 * ------------------------------------------------------------------------------
 *  IN low, then IN high

@@ -52,6 +52,7 @@ let out_half   = 0.5 * vddh_level
 let out_low    = 0.1 * vddh_level
 let out_high   = 0.9 * vddh_level
 
+meas tran conditioning_rise when v(in)=$&in_half rise=1
 meas tran conditioning_fall when v(in)=$&in_half fall=1
 meas tran in_rise           when v(in)=$&in_half rise=2
 meas tran in_fall           when v(in)=$&in_half fall=2
@@ -65,11 +66,13 @@ let late  = in_fall + 3n
 *  Conversion
 * ------------------------------------------------------------------------------
 
+* The conditioning pulse is a real pulse too, so it must lift OUT as well.
+meas tran out_first  max v(out) from=$&conditioning_rise to=$&quiet
 meas tran out_before max v(out) from=$&quiet   to=$&in_rise
 meas tran out_during max v(out) from=$&in_rise to=$&late
 meas tran out_after  min v(out) from=$&late    to=$&t_end
 
-let converted = (out_before lt out_low) and (out_during gt out_high) and (out_after lt out_low)
+let converted = (out_first gt out_high) and (out_before lt out_low) and (out_during gt out_high) and (out_after lt out_low)
 print converted
 
 * ------------------------------------------------------------------------------

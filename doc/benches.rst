@@ -65,9 +65,12 @@ is ever taken. The measures are listed in the following table.
 =================  =========================================================  ========
 Measure            Definition                                                 May fail
 =================  =========================================================  ========
+conditioning_rise  IN rises through VDDL/2 the first time                     no
 conditioning_fall  IN falls through VDDL/2 the first time                     no
 in_rise            IN rises through VDDL/2 the second time                    no
 in_fall            IN falls through VDDL/2 the second time                    no
+out_first          MAX of OUT from conditioning_rise to conditioning_fall     no
+                   + 3 ns
 out_before         MAX of OUT from conditioning_fall + 3 ns to in_rise        no
 out_during         MAX of OUT from in_rise to in_fall + 3 ns                  no
 out_after          MIN of OUT from in_fall + 3 ns to the end of the run       no
@@ -139,24 +142,20 @@ figure.
 1.5 Failed conditioning pulse
 -----------------------------
 
-The bench takes no figure from the conditioning pulse and does not judge it
-on its own. If that pulse leaves OUT above 0.1 VDDH into the before window,
-the run reports converted = 0. If it never lifts OUT, the measured pulse
-normally fails as well, and the run again reports converted = 0 and
-energy_pj alone. In the 120 runs of variant b48 at the 15 corners, VDDH 1.08
-and 1.32 V and VDDL 0.5, 0.7, 0.95 and 1.2 V, read from each run's
-``pulse.raw``, both pulses converted or both failed in every run
-(``signoff sim signoff/study.toml pulse -D variant=b48 --corner CORNERS --at
-vdd=1.08,1.32 --at vddl=0.5,0.7,0.95,1.2 --samples 0``, with CORNERS listing
-all 15).
+The conditioning pulse is a real pulse of the receiver, the first one after
+a long idle, so converted also requires OUT to rise above 0.9 VDDH during it
+(out_first). Every other figure comes from the measured pulse. If the
+conditioning pulse leaves OUT above 0.1 VDDH into the before window, or
+never lifts OUT, the run reports converted = 0.
 
-Between those VDDL points the measured pulse can convert where the
-conditioning pulse did not. Variant b48 did so at ss, VDDH 1.08 V and VDDL
+Between the specification's VDDL points the measured pulse can convert where
+the conditioning pulse did not. Variant b48 did so at ss, VDDH 1.08 V and VDDL
 0.54 V, where OUT stayed low through the conditioning pulse and the measured
 pulse converted with a delay of 2.52 ns and a width error of 1262 ps
 (``signoff sim signoff/study.toml pulse -D variant=b48 --corner ss --at
-vdd=1.08 --at vddl=0.54 --samples 0``). The bench then reports converted = 1
-with a width error far past the 300 ps limit.
+vdd=1.08 --at vddl=0.54 --samples 0``, run with the bench of commit 7ef58f8,
+which did not yet judge the conditioning pulse). That run now reports
+converted = 0.
 
 1.6 Configuration
 -----------------

@@ -210,13 +210,24 @@ def test_only_first_pulse_converts():
     assert pulse.delay is None
 
 
-def test_only_second_pulse_converts():
+def test_missed_conditioning_pulse_does_not_convert():
+    # the first pulse after a long idle is a real pulse, so missing it fails
+    # conversion even though the measured pulse has both edges
     time, wave_in = stimulus()
     wave_out = output(time)
     wave_out[time < SECOND] = 0.0
     pulse = measure(time, wave_in, wave_out)
     assert pulse.delay == pytest.approx(0.7e-9, abs=1e-15)
-    assert pulse.converted == 1
+    assert pulse.converted == 0
+
+
+def test_conditioning_pulse_just_past_the_high_level():
+    time, wave_in = stimulus()
+    for scale, converted in ((0.91, 1), (0.89, 0)):
+        wave_out = output(time)
+        first = time < SECOND
+        wave_out[first] = np.minimum(wave_out[first], scale * VDDH)
+        assert measure(time, wave_in, wave_out).converted == converted
 
 
 def test_first_pulse_left_high_does_not_convert():

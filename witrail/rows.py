@@ -160,6 +160,11 @@ def draw(tech, layout, name, devices, signals, ports):
         xs = [riser[1] for riser in channel.risers if riser[0] == port]
         half = unit(0.15)
         label(top, tech, 4, port, db.Box(min(xs), track - half, min(xs) + unit(0.4), track + half))
+    text = layout.layer(*tech.layer("Metal4", "text"))
+    for net in signals:
+        if net not in ports:
+            xs = [riser[1] for riser in channel.risers if riser[0] == net]
+            top.shapes(text).insert(db.Text(net, db.Trans(min(xs), channel.tracks[net])))
     return top
 
 

@@ -199,10 +199,11 @@ def measure_pulse(time, wave_in, wave_out, vddl, vddh):
         raise WaveError("time, IN and OUT differ in length or hold fewer than two points")
 
     # IN crossings
+    conditioning_rise = crossing(time, wave_in, HALF * vddl, True, MEASURED - 1)
     conditioning_fall = crossing(time, wave_in, HALF * vddl, False, MEASURED - 1)
     in_rise = crossing(time, wave_in, HALF * vddl, True, MEASURED)
     in_fall = crossing(time, wave_in, HALF * vddl, False, MEASURED)
-    if None in (conditioning_fall, in_rise, in_fall):
+    if None in (conditioning_rise, conditioning_fall, in_rise, in_fall):
         return Pulse(in_rise, in_fall, None, None, 0)
 
     # OUT crossings of the measured pulse
@@ -213,7 +214,8 @@ def measure_pulse(time, wave_in, wave_out, vddl, vddh):
     quiet = conditioning_fall + LATE
     late = in_fall + LATE
     converted = int(
-        extreme(time, wave_out, quiet, in_rise, "max") < LOW * vddh
+        extreme(time, wave_out, conditioning_rise, quiet, "max") > HIGH * vddh
+        and extreme(time, wave_out, quiet, in_rise, "max") < LOW * vddh
         and extreme(time, wave_out, in_rise, late, "max") > HIGH * vddh
         and extreme(time, wave_out, late, time[-1], "min") < LOW * vddh)
     return Pulse(in_rise, in_fall, out_rise, out_fall, converted)
