@@ -26,6 +26,10 @@ in doc/design_notes.rst, and the benches are described in doc/benches.rst.
 | `make ls-power`   | the level shifter with VDDL off |
 | `make sizing`     | the slow-input inverter model, its fit and the driver taper against ngspice |
 | `make slow-edge`  | the delay of a slower input edge, model against ngspice |
+| `make compare`    | shifter candidates A, B and B with a matched delay inside wake_drv |
+| `make tradeoff`   | the driver's final stage swept against idle, energy and edge |
+| `make baseline`   | a cross-coupled shifter against candidate A |
+| `make ls-power-b`, `make ls-ramp` | candidate B with VDDL off, and VDDH ramps from 0 V |
 | `signoff sim signoff/wake_drv.toml pulse --corner tt --schematic` | one bench at one corner |
 
 ## 2 Tools
