@@ -29,9 +29,14 @@ def test_any_order_is_taken_by_name(order):
     assert subckt_ports(reorder_ports(EXTRACTED, "cell", order), "cell") == order
 
 
-def test_differing_ports_fail():
-    with pytest.raises(PexError, match="differ"):
-        reorder_ports(EXTRACTED, "cell", ["IN", "OUT", "VDDH", "VSS"])
+def test_labelled_inner_nets_leave_the_header():
+    text = reorder_ports(EXTRACTED, "cell", ["IN", "OUT", "VDDH", "VSS"])
+    assert subckt_ports(text, "cell") == ["IN", "OUT", "VDDH", "VSS"]
+
+
+def test_missing_ports_fail():
+    with pytest.raises(PexError, match="lacks the ports VDDX"):
+        reorder_ports(EXTRACTED, "cell", ["IN", "OUT", "VDDL", "VDDH", "VSS", "VDDX"])
     with pytest.raises(PexError, match="no .subckt"):
         reorder_ports(EXTRACTED, "other", ["IN"])
 

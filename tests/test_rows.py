@@ -76,9 +76,27 @@ def test_stacked_sources_stay_off_the_supplies(tech):
 
 
 def test_supply_on_a_gate_fails(tech):
-    devices = [("MN", "sg13_lv_nmos", 1.0, 0.13, 1, "Y", "VDDH", "VSS", "nmos"),
+    devices = [("MN", "sg13_lv_nmos", 1.0, 0.13, 1, "Y", "VSS", "VSS", "nmos"),
                ("MP", "sg13_lv_pmos", 1.0, 0.13, 1, "Y", "A", "VDDH", "vddh")]
     layout = db.Layout()
     layout.dbu = tech.dbu
-    with pytest.raises(RoutingError, match="VDDH on G"):
+    with pytest.raises(RoutingError, match="VSS on G"):
         rows.draw(tech, layout, "tied", devices, ["A", "Y"], ["A", "Y", "VDDH", "VSS"])
+
+
+def test_well_supply_on_a_gate_gets_a_track(tech):
+    # MS senses VDDL from the VDDH side, as a VDDL-presence detector does
+    devices = [
+        ("MS", "sg13_lv_nmos", 0.5, 0.13, 1, "Z", "VDDL", "VSS", "nmos"),
+        ("MZ", "sg13_lv_pmos", 0.5, 0.13, 1, "Z", "VDDH", "VDDH", "vddh"),
+        ("MI", "sg13_lv_pmos", 1.0, 0.13, 1, "Y", "A", "VDDL", "vddl"),
+        ("MN", "sg13_lv_nmos", 0.5, 0.13, 1, "Y", "A", "VSS", "nmos"),
+    ]
+    layout = db.Layout()
+    layout.dbu = tech.dbu
+    top = rows.draw(tech, layout, "sense", devices, ["A", "Y", "Z"], ["A", "Y", "VDDL", "VDDH", "VSS"])
+    l2n, layers, circuit = trace(layout, top)
+    vddl = circuit.net_by_name("VDDL")
+    assert not l2n.shapes_of_net(vddl, layers["poly"], True).is_empty()
+    assert not l2n.shapes_of_net(vddl, layers["m4"], True).is_empty()
+    assert supply_layers(layout, top, "VSS") <= {"m1", "cont"}

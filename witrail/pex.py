@@ -53,13 +53,16 @@ def reorder_ports(extracted, cell, ports):
     """Rewrite the extracted cell's .subckt line with the schematic's port order.
 
     klayout-pex writes the ports in its own order, while a bench calls the
-    cell by position, so the header is rewritten by name. The device and
-    parasitic lines are left untouched.
+    cell by position, so the header is rewritten by name. It also makes a
+    port of every labelled inner net; those drop out of the header and stay
+    as inner nets of the same name. The device and parasitic lines are left
+    untouched.
     """
     found = subckt_ports(extracted, cell)
-    if sorted(found) != sorted(ports):
-        raise PexError(f"ports of the extracted {cell} ({' '.join(found)}) differ from the schematic's "
-                       f"({' '.join(ports)})")
+    missing = [port for port in ports if port not in found]
+    if missing:
+        raise PexError(f"the extracted {cell} lacks the ports {' '.join(missing)} "
+                       f"(it has {' '.join(found)})")
     pattern = re.compile(rf"^\.subckt\s+{re.escape(cell)}\b[^\n]*(\n\+[^\n]*)*", re.IGNORECASE | re.MULTILINE)
     header = f".SUBCKT {cell} {' '.join(ports)}"
     text, count = pattern.subn(header, extracted, count=1)

@@ -52,10 +52,14 @@ def place_row(layout, tech, parent, rows, flip, space, prefix):
             trans = db.Trans(x - box.left, -box.bottom)
         parent.insert(db.CellInstArray(cell.cell_index(), trans))
         pins = dict(pins, box=box)
-        supply = "VSS" if group == "nmos" else WELLS[group]
+        supply = own_supply(group)
         placed.append(Placed(name, {"D": drain, "G": gate, "S": source}, supply, cell, pins, trans))
         x += box.width() + space
     return placed
+
+
+def own_supply(group):
+    return "VSS" if group == "nmos" else WELLS[group]
 
 
 def tie_to_ring(cell, tech, pin, ring, upward):
@@ -112,8 +116,12 @@ def draw(tech, layout, name, devices, signals, ports):
         if members:
             groups.append((well_group(layout, tech, f"{name}_{group}", members, space, name, supply), supply))
 
+    # A well supply on a gate or a drain gets a channel track of its own,
+    # fed from the bottom side of its well's ring.
+    tapped = sorted({net for row in devices for key, net in zip("DGS", row[5:8])
+                     if net in WELLS.values() and not (key == "S" and net == own_supply(row[8]))})
     channel_bottom = nmos_top + unit(0.4)
-    channel = Channel(top, tech, channel_bottom, signals)
+    channel = Channel(top, tech, channel_bottom, list(signals) + tapped)
     well_bottom = channel.top + unit(tech.rule("NW_d")) + unit(0.4)
     well_gap = unit(tech.rule("NW_b1")) + unit(WELL_SPACE_EXTRA)
 
@@ -135,11 +143,22 @@ def draw(tech, layout, name, devices, signals, ports):
         below = device in pmos
         for key in ("G", "D", "S"):
             net = device.nets[key]
-            if net not in SUPPLIES:
+            tied = key == "S" and net == device.supply
+            if net not in SUPPLIES or (net in tapped and not tied):
                 riser(channel, tech, top, net, key, device.pins[key], device.pins["box"], below)
-            elif key != "S" or net != device.supply:
+            elif not tied:
                 raise RoutingError(f"{name}: {device.name} has {net} on {key}; a supply may only be "
-                                   f"the source of a device in its own row or well")
+                                   f"the source of a device in its own row or well, or a well supply")
+
+    # taps of the well supplies that have tracks
+    for supply in tapped:
+        if supply not in rings:
+            raise RoutingError(f"{name}: {supply} is used on a terminal but no device sits in its well")
+        outer, inner = rings[supply]
+        y = (outer.bottom + inner.bottom) // 2
+        x = channel.pick(supply, inner.left, inner.right, y)
+        stack(top, tech, x, y, 1, channel.level(supply, y))
+        channel.riser(supply, x, y)
     channel.finish()
 
     # substrate ring around the whole cell
