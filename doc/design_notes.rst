@@ -1147,3 +1147,220 @@ and without extracted wiring. The baseline was run at VDDL 0.7 V only, and
 its state with VDDL off (IN and INB both low, so the latch keeps whatever
 state it has) was not run. The script's own checks are covered by
 ``tests/test_tradeoff.py``.
+
+6 VDDL loss
+===========
+
+When VDDL is lost while IN is high, IN and INB both fall to 0 V, so MNBD and
+MNQD turn off and QB keeps no pull-down. Only MNLW could then pull the
+shifter's output down, and at ss_cold QB rose on leakage only to about
+0.6 V on some mismatch seeds, where MNLW cannot overcome MPLQ. The latch then
+stayed set and OUT of ``wake_drv`` held the LNA on with VDDL at 0 V, which
+architecture section 3.4 forbids (design review, finding B1). The DC
+sweeps of section 4.6 do not show this state. ``wake_lsb`` now carries a
+reset in the VDDH domain that holds QB high while VDDL is absent.
+
+6.1 Circuit
+-----------
+
+The detector node LOST is pulled down by MNVS, whose gate is VDDL, and is
+pulled up only by leakage: the off-state current of MPVP, whose gate is tied
+to VDDH, and the gate current of MNVG, an NMOS with its gate on VDDH and its
+source and drain on LOST. While VDDL is in its working range MNVS holds LOST
+at VSS, and only that leakage flows. Without VDDL, LOST rises, the inverter
+MPVI and MNVI pulls LOSTB low, and MPQV holds QB at VDDH. MPLQ then turns
+off, MNLW pulls the shifter's output low, and the latch stays reset. When
+VDDL returns, MNVS pulls LOST low again and MPQV turns off before the first
+pulse.
+
+Each pull-up covers the corners where the other is weak. In trial runs of
+the detector, MPVP alone did not lift LOST at fs_cold, where the NMOS leaks
+more than the PMOS, and was slowest at ss_cold. MNVG alone did not lift it
+at tt and ff_hot, where junction and subthreshold leakage exceed its gate
+current. The reset time at the cold corners therefore rests on the kit's
+model of gate current in the thin-oxide NMOS.
+
+The added devices are listed in the following table. The bulk of every
+PMOS is VDDH and that of every NMOS is VSS. No device of section 4.2
+changes.
+
+======  ====  ==========================  ======  ======  ==  ==================
+Device  Kind  Function                    w (um)  l (um)  ng  Drain, gate, source
+======  ====  ==========================  ======  ======  ==  ==================
+MNVS    nmos  VDDL sense                  0.15    0.13    1   LOST, VDDL, VSS
+MPVP    pmos  LOST pull-up, off leakage   2.0     0.13    2   LOST, VDDH, VDDH
+MNVG    nmos  LOST pull-up, gate current  0.5     1.0     1   LOST, VDDH, LOST
+MPVI    pmos  LOST inverter               0.15    1.0     1   LOSTB, LOST, VDDH
+MNVI    nmos  LOST inverter               0.3     0.13    1   LOSTB, LOST, VSS
+MPQV    pmos  QB reset on VDDL loss       0.3     0.13    1   QB, LOSTB, VDDH
+======  ====  ==========================  ======  ======  ==  ==================
+
+6.2 Testbench
+-------------
+
+``make vddl-loss`` runs ``benches/vddl_loss.py`` on the netlist of study
+variant b48 (``wake_lsb`` ahead of the 24/48 um chain) with 500 fF on OUT,
+one ngspice thread and one run folder per run under ``build/vddl_loss/runs``.
+VDDH is held at 1.08 or 1.32 V. VDDL starts at 0.7 V and falls linearly to
+0 V between 20 and 120 ns, and IN follows VDDL from 5 ns on, so the latch
+is set when VDDL starts to fall. The release time runs from the start of
+the VDDL fall to the last time OUT falls through 0.1 VDDH, and the reset
+time to the moment LOSTB falls through VDDH/2. A run passes when OUT exceeds
+0.9 VDDH as VDDL starts to fall, releases within 2.5 ms and is below
+0.1 VDDH at 5 ms, and when LOSTB falls. The seeds are those of the mismatch
+rows (1 to 40, the kit's mismatch sections at ss_cold).
+
+The latch nodes and LOST move on currents of fA to pA at ss_cold, below
+ngspice's default absolute tolerances. The transient therefore runs with
+Gear integration, abstol 1e-16 A, chgtol 1e-17 C, reltol 1e-4 and a largest
+step of 1 us, with which the reset time no longer moves with the
+tolerances. With the defaults some runs stopped on a time step too small.
+The script exits with an error when ngspice fails or stops, when an output
+is missing or garbled, when a required measurement is missing, or when a
+run misses a limit.
+
+6.3 Release after VDDL loss
+---------------------------
+
+The nominal times are listed in the following table (``make vddl-loss``).
+At every nominal point OUT released before LOSTB reached VDDH/2, so the
+latch released mostly on its own leakage. The reset bounds the time on the
+seeds where the latch would otherwise hold.
+
+=======  ========  ==========  ============
+Corner   VDDH (V)  Reset (ms)  Release (ms)
+=======  ========  ==========  ============
+tt       1.08      0.0491      0.0166
+tt       1.32      0.0300      0.0202
+ss_cold  1.08      1.5733      0.0235
+ss_cold  1.32      0.5626      0.0809
+sf_cold  1.08      0.3783      0.1121
+sf_cold  1.32      0.1916      0.1444
+fs_cold  1.08      0.1463      0.0402
+fs_cold  1.32      0.0533      0.0485
+ff_hot   1.08      0.0008      0.0006
+ff_hot   1.32      0.0007      0.0006
+=======  ========  ==========  ============
+
+The 80 runs over seeds 1 to 40 at ss_cold are summarised in the following
+table (``make vddl-loss``). Every run released and ended with OUT below
+0.1 mV.
+
+========  ========  ===============  ==================  ================
+VDDH (V)  Released  Median release   Latest release      Latest reset
+                    (ms)             (ms)                (ms)
+========  ========  ===============  ==================  ================
+1.08      40 of 40  0.0281           1.6695, seed 36     1.9220, seed 27
+1.32      40 of 40  0.0931           0.5933, seed 36     0.6881, seed 27
+========  ========  ===============  ==================  ================
+
+OUT of ``wake_drv`` therefore falls below 0.1 VDDH within the script's
+limit of 2.5 ms after the start of a VDDL loss at every corner and seed run,
+and the latest run took 1.67 ms. The slowest case is ss_cold at VDDH 1.08 V,
+where both the gate current of MNVG and the leakage of MPVP are least. A
+faster reset would need a pull-up on LOST that conducts while VDDL is
+present, which is static current.
+
+6.4 Reset threshold
+-------------------
+
+The same command sweeps VDDL from 0.7 V down to 0 V in DC with IN low and
+reports the VDDL at which LOSTB falls through VDDH/2, as listed in the
+following table. The reset stays off down to 0.12 to 0.25 V, well below the
+0.5 V of the stretch row conversion_low, which the script takes as its
+limit.
+
+=======  =============  =============
+Corner   VDDH 1.08 V    VDDH 1.32 V
+         (V)            (V)
+=======  =============  =============
+tt       0.123          0.138
+ss_cold  0.222          0.253
+sf_cold  0.217          0.233
+fs_cold  0.134          0.168
+ff_hot   0.126          0.132
+=======  =============  =============
+
+6.5 VDDL after VDDH
+-------------------
+
+The same command ramps VDDH from 0 V over 10 us with VDDL off and IN low,
+ramps VDDL to 0.7 or 1.2 V over 10 ns or 1 us 3 ms later, when LOST has
+risen and the reset holds QB, and applies the first 2 ns pulse 20 ns after
+VDDL has arrived. The worst figures over the two VDDL levels and ramps are
+listed in the following table (``make vddl-loss``). OUT stays low as VDDL
+comes up, and the first pulse converts at every point.
+
+=======  ========  =============  =============  ===============  ============
+Corner   VDDH (V)  OUT, VDDH up   OUT, VDDL up   OUT peak, first  OUT after
+                   (mV)           (uV)           pulse (V)        (mV)
+=======  ========  =============  =============  ===============  ============
+tt       1.08      37.595         0.064          1.106            0.000
+tt       1.32      38.349         0.073          1.347            0.000
+ss_cold  1.08      51.831         0.005          1.113            0.000
+ss_cold  1.32      51.677         0.005          1.353            0.000
+sf_cold  1.08      75.638         0.009          1.112            0.000
+sf_cold  1.32      77.755         0.011          1.351            0.000
+ff_hot   1.08      49.716         5.208          1.101            0.005
+ff_hot   1.32      48.957         5.125          1.342            0.005
+=======  ========  =============  =============  ===============  ============
+
+The largest OUT while VDDH comes up falls during the VDDH ramp, when VDDH
+is still low, and stays below 0.1 of the final VDDH.
+
+6.6 Specification rows
+----------------------
+
+Every binding row was run on the schematic of variant b48 with
+``signoff sim signoff/study.toml pulse idle -D variant=b48 -j 4 --out
+build/vddl_loss/b48``, whose pulse bench measures the second of two pulses.
+The results are listed in the following table. Every binding row is met,
+and the stretch rows conversion_low and edge are missed.
+
+==============  ===================  =========  ==================================
+Row             Worst                Limit      Where
+==============  ===================  =========  ==================================
+conversion      90 of 90 pass        pass       all 15 corners, 1.08 and 1.32 V,
+                                                VDDL 0.7, 0.95 and 1.2 V
+conversion_mc   320 of 320 pass      pass       seeds 1 to 40, tt and ss_cold
+idle            6.557 nA             20 nA      tt, 1.32 V, VDDL 1.2 V
+idle_hot        259.73 nA            400 nA     ff_hot, 1.32 V, VDDL 1.2 V
+delay           0.927 ns             3 ns       ss_cold, 1.08 V, VDDL 0.7 V
+width           174.83 ps            300 ps     fs_cold, 1.32 V, VDDL 0.7 V
+width_mc        194.85 ps            300 ps     ss_cold, 1.08 V, VDDL 0.7 V,
+                                                seed 37
+energy          1.469 pJ             2 pJ       tt, 1.32 V, VDDL 0.7 V
+delay_agree     0.005 ps             2 ps       ss, 1.08 V, VDDL 0.7 V
+width_agree     0.009 ps             2 ps       ss, 1.08 V, VDDL 0.7 V
+conversion_low  12 of 30 fail        pass       stretch, VDDL 0.5 V
+edge            133.08 ps, 12 of 30  100 ps     stretch, ss_hot, 1.08 V
+                over
+==============  ===================  =========  ==================================
+
+6.7 Other figures of candidate B
+--------------------------------
+
+The gate of MNVG on VDDH couples LOST up while VDDH rises, so with VDDL off
+the reset already holds QB high as VDDH arrives, and the candidate-B figures
+of section 4.6 predate the change. ``make ls-ramp`` now gives the largest
+OUT/VDDH of ``wake_lsb`` above 0.66 V listed in the following table, with
+the load inverter of section 1.3. The 1 us ramp at ss_cold falls from 0.473
+to 0.032, while the 10 ns ramps still exceed 0.1 VDDH (finding B2).
+``make ls-power-b`` gives the same figures as section 4.6 (0.004, 0.002 and
+0.018 from both starting states).
+
+=======  =====  =====  ======
+Corner   10 ns  1 us   100 us
+=======  =====  =====  ======
+tt       0.590  0.003  0.000
+ss_cold  0.598  0.032  0.000
+ff_hot   0.411  0.003  0.001
+=======  =====  =====  ======
+
+6.8 Limitations
+---------------
+
+The figures are on the schematic. The VDDL-loss seeds cover ss_cold only,
+and the release bound rests on leakage and on the kit's gate-current model,
+so it is to be confirmed on the extracted netlist. The script's own checks
+are covered by ``tests/test_vddl_loss.py``.

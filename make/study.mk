@@ -10,9 +10,11 @@ STUDY_JOBS     ?= 4
 COMPARE_SEEDS  ?= 40
 COMPARE_OUT    ?= build/study/compare
 POWER_OUT      ?= build/study/power
+VDDL_LOSS_OUT  ?= build/vddl_loss/runs
+LOSS_SEEDS     ?= 40
 COMPARE_CELLS  := a b bd
 
-.PHONY: compare ls-power-b ls-ramp
+.PHONY: compare ls-power-b ls-ramp vddl-loss
 
 # Candidates A, B and B with delay in wake_drv, on the pulse and idle benches
 compare: $(COMPARE_CELLS:%=$(NETLIST_DIR)/study/%.spice) | $(VENV)
@@ -32,5 +34,11 @@ ls-ramp: $(NETLIST_DIR)/wake_ls.spice $(NETLIST_DIR)/wake_lsb.spice | $(VENV)
 	        --out $(POWER_OUT)/$$cell --jobs $(STUDY_JOBS) || status=1; \
 	done; \
 	exit $$status
+
+# VDDL lost during a pulse, VDDL up after VDDH, and the VDDL below which the
+# reset acts, on the kept variant b48
+vddl-loss: $(NETLIST_DIR)/study/b48.spice | $(VENV)
+	$(STUDY_PYTHON) benches/vddl_loss.py --netlist $< --seeds $(LOSS_SEEDS) \
+	    --out $(VDDL_LOSS_OUT) --jobs $(STUDY_JOBS)
 
 .DEFAULT_GOAL := $(study_saved_goal)

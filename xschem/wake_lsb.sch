@@ -15,6 +15,9 @@ T {latch, powers up with OUT low} 1120 -280 0 0 0.3 0.3 {}
 T {MNSC and MNRC cut each half once the latch has flipped} -240 420 0 0 0.2 0.2 {}
 T {MNQD and MNBD take their gates from the VDDL side, so with VDDL off} 1120 420 0 0 0.2 0.2 {}
 T {only MNLW can pull a latch node down and OUT stays low} 1120 450 0 0 0.2 0.2 {}
+T {VDDL-loss reset, VDDH domain} 1880 -280 0 0 0.3 0.3 {}
+T {MNVS holds LOST low while VDDL is up. Without VDDL, the off-state leakage of MPVP} 1880 420 0 0 0.2 0.2 {}
+T {and the gate current of MNVG raise LOST, and MPQV holds QB high so that MNLW pulls OUT low} 1880 450 0 0 0.2 0.2 {}
 N -1000 -400 -960 -400 {lab=VDDL}
 N -1000 -370 -960 -370 {lab=VDDH}
 N -1000 -340 -960 -340 {lab=VSS}
@@ -94,6 +97,30 @@ N 1620 320 1580 320 {lab=IN}
 N 1660 290 1660 260 {lab=YB}
 N 1660 350 1660 380 {lab=VSS}
 N 1660 320 1700 320 {lab=VSS}
+N 1940 -160 1900 -160 {lab=VDDH}
+N 1980 -190 1980 -220 {lab=VDDH}
+N 1980 -130 1980 -100 {lab=LOST}
+N 1980 -160 2020 -160 {lab=VDDH}
+N 1940 80 1900 80 {lab=VDDL}
+N 1980 50 1980 20 {lab=LOST}
+N 1980 110 1980 140 {lab=VSS}
+N 1980 80 2020 80 {lab=VSS}
+N 1940 320 1900 320 {lab=VDDH}
+N 1980 290 1980 260 {lab=LOST}
+N 1980 350 1980 380 {lab=LOST}
+N 1980 320 2020 320 {lab=VSS}
+N 2220 -160 2180 -160 {lab=LOST}
+N 2260 -190 2260 -220 {lab=VDDH}
+N 2260 -130 2260 -100 {lab=LOSTB}
+N 2260 -160 2300 -160 {lab=VDDH}
+N 2220 80 2180 80 {lab=LOST}
+N 2260 50 2260 20 {lab=LOSTB}
+N 2260 110 2260 140 {lab=VSS}
+N 2260 80 2300 80 {lab=VSS}
+N 2500 -160 2460 -160 {lab=LOSTB}
+N 2540 -190 2540 -220 {lab=VDDH}
+N 2540 -130 2540 -100 {lab=QB}
+N 2540 -160 2580 -160 {lab=VDDH}
 C {ipin.sym} -1000 -460 0 0 {name=p1 lab=IN}
 C {opin.sym} -880 -460 0 0 {name=p2 lab=OUT}
 C {iopin.sym} -1000 -400 0 1 {name=p3 lab=VDDL}
@@ -256,6 +283,54 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
+C {sg13g2_pr/sg13_lv_pmos.sym} 1960 -160 0 0 {name=MPVP
+l=0.13u
+w=2.0u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1960 80 0 0 {name=MNVS
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1960 320 0 0 {name=MNVG
+l=1.0u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2240 -160 0 0 {name=MPVI
+l=1.0u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 80 0 0 {name=MNVI
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2520 -160 0 0 {name=MPQV
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
 C {lab_pin.sym} -820 -160 0 0 {name=l1 sig_type=std_logic lab=IN}
 C {lab_pin.sym} -740 -220 3 1 {name=l2 sig_type=std_logic lab=VDDL}
 C {lab_pin.sym} -740 -100 1 1 {name=l3 sig_type=std_logic lab=INB}
@@ -332,3 +407,27 @@ C {lab_pin.sym} 1580 320 0 0 {name=l73 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 1660 260 3 1 {name=l74 sig_type=std_logic lab=YB}
 C {lab_pin.sym} 1660 380 1 1 {name=l75 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1700 320 0 1 {name=l76 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1900 -160 0 0 {name=l77 sig_type=std_logic lab=VDDH}
+C {lab_pin.sym} 1980 -220 3 1 {name=l78 sig_type=std_logic lab=VDDH}
+C {lab_pin.sym} 1980 -100 1 1 {name=l79 sig_type=std_logic lab=LOST}
+C {lab_pin.sym} 2020 -160 0 1 {name=l80 sig_type=std_logic lab=VDDH}
+C {lab_pin.sym} 1900 80 0 0 {name=l81 sig_type=std_logic lab=VDDL}
+C {lab_pin.sym} 1980 20 3 1 {name=l82 sig_type=std_logic lab=LOST}
+C {lab_pin.sym} 1980 140 1 1 {name=l83 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2020 80 0 1 {name=l84 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1900 320 0 0 {name=l85 sig_type=std_logic lab=VDDH}
+C {lab_pin.sym} 1980 260 3 1 {name=l86 sig_type=std_logic lab=LOST}
+C {lab_pin.sym} 1980 380 1 1 {name=l87 sig_type=std_logic lab=LOST}
+C {lab_pin.sym} 2020 320 0 1 {name=l88 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2180 -160 0 0 {name=l89 sig_type=std_logic lab=LOST}
+C {lab_pin.sym} 2260 -220 3 1 {name=l90 sig_type=std_logic lab=VDDH}
+C {lab_pin.sym} 2260 -100 1 1 {name=l91 sig_type=std_logic lab=LOSTB}
+C {lab_pin.sym} 2300 -160 0 1 {name=l92 sig_type=std_logic lab=VDDH}
+C {lab_pin.sym} 2180 80 0 0 {name=l93 sig_type=std_logic lab=LOST}
+C {lab_pin.sym} 2260 20 3 1 {name=l94 sig_type=std_logic lab=LOSTB}
+C {lab_pin.sym} 2260 140 1 1 {name=l95 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2300 80 0 1 {name=l96 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2460 -160 0 0 {name=l97 sig_type=std_logic lab=LOSTB}
+C {lab_pin.sym} 2540 -220 3 1 {name=l98 sig_type=std_logic lab=VDDH}
+C {lab_pin.sym} 2540 -100 1 1 {name=l99 sig_type=std_logic lab=QB}
+C {lab_pin.sym} 2580 -160 0 1 {name=l100 sig_type=std_logic lab=VDDH}
