@@ -17,6 +17,7 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 include make/netlist.mk
 -include make/sizing.mk
 include make/pex.mk
+include make/characterise.mk
 -include make/study.mk
 -include make/tradeoff.mk
 
@@ -61,7 +62,7 @@ test: wake_drv
 
 # Both configurations run even when the first one fails, and the target fails
 # when either verdict is FAIL or ERROR (exit 1 or 2).
-signoff: wake_drv
+signoff: wake_drv extract handcheck
 	status=0; \
 	for config in signoff/primitives.toml signoff/wake_drv.toml; do \
 	    signoff run $$config || status=$$?; \

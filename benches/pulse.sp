@@ -28,7 +28,7 @@ CLOAD OUT  0 {cload}
 Xdut IN OUT VDDL VDDH VSS wake_drv
 
 .save v(in) v(out) v(vddh) v(vddl) i(vvddh) i(vvddl)
-.tran 10p {t_stop}
+.tran 20p {t_stop}
 
 .control
 set num_threads=1

@@ -15,7 +15,7 @@ first pulse conditions the level shifter, and every figure is taken on the
 second, the measured pulse. Every source is ideal and sits in the bench.
 Sign-off supplies the models, the temperature, the seed, the cells and the
 parameters vdd, vddl, cload, tin and width, so the deck names no model file.
-The transient runs to 19 ns with a 10 ps step on one thread
+The transient runs to 19 ns with a 20 ps step on one thread
 (``set num_threads=1``) and saves only v(in), v(out), v(vddh), v(vddl),
 i(vvddh) and i(vvddl).
 
@@ -243,8 +243,26 @@ pulse_post.py         0.17 to 0.18 s
 ====================  ==============  ===========
 
 The run holds 2.4 times the time points of the single-pulse bench (820 over
-8 ns), because the 10 ps step also caps the time step across the quiet
-stretch between the two pulses.
+8 ns), because the 10 ps step then used also capped the time step across
+the quiet stretch between the two pulses.
+
+The step was then raised to 20 ps, because an extracted run of the block
+cost 7.5 s of ngspice on one core at 10 ps and 4.1 s at 20 ps, which the CI
+budget of design review R3 needs. The same extracted deck at ss_cold, VDDH
+1.32 V and VDDL 0.7 V gave the figures in the following table (ngspice on
+the deck that ``signoff sim signoff/wake_drv.toml pulse --corner
+ss_cold --at vdd=1.32 --at vddl=0.7 --samples 0 -j 1`` wrote, with only the
+step changed).
+
+=================  ==========  ==========  ==========
+Figure             10 ps step  20 ps step  Change
+=================  ==========  ==========  ==========
+delay_ns           1.21851     1.21885     +0.34 ps
+width_error_ps     110.18      110.45      +0.27 ps
+edge_ps            139.34      141.34      +2.0 ps
+energy_pj          1.6533      1.6517      -0.1 %
+ngspice time       7.5 s       4.1 s
+=================  ==========  ==========  ==========
 
 4 Conditioned and first pulse
 =============================

@@ -87,9 +87,9 @@ The findings are listed in the following table.
 +-----+--------------------------------------------+----------+--------------------------------------------+--------------------------------------------+
 | No. | Failing case                               | Severity | Fix, or reason for none                    | Covered by                                 |
 +=====+============================================+==========+============================================+============================================+
-| B1  | VDDL lost during a pulse. With IN and INB  | high     | A reset from the VDDH side that acts while | pending ``witrail:miss:vddl_loss_latch``   |
-|     | both low, QB loses its pull-down and stops |          | VDDL is absent. Until it is in, the case   | until the reset holds in every run         |
-|     | near 0.6 V at ss_cold, and MPLQ holds OUT  |          | stays a listed miss.                       |                                            |
+| B1  | VDDL lost during a pulse. With IN and INB  | high     | A reset from the VDDH side that acts while | ``make vddl-loss``; section 4 below        |
+|     | both low, QB loses its pull-down and stops |          | VDDL is absent (section 4 below).          |                                            |
+|     | near 0.6 V at ss_cold, and MPLQ holds OUT  |          |                                            |                                            |
 |     | high. 10 of 40 seeds at ss_cold and 1.32 V |          |                                            |                                            |
 |     | still hold OUT high after 20 ms.           |          |                                            |                                            |
 +-----+--------------------------------------------+----------+--------------------------------------------+--------------------------------------------+
@@ -99,11 +99,11 @@ The findings are listed in the following table.
 |     | ns and 1 us ramps at ss_cold OUT exceeds   |          | listed miss.                               |                                            |
 |     | 0.1 VDDH on every seed.                    |          |                                            |                                            |
 +-----+--------------------------------------------+----------+--------------------------------------------+--------------------------------------------+
-| B3  | Pull-down halved (design review R1). With  | medium   | None. The design is not weakened. The      | pending ``witrail:fault:halved_pulldown``  |
-|     | MNS and MNR at 1 um every ss and sf_cold   |          | conversion fault entry stays as a listed   |                                            |
-|     | point converts, the delay stays at most    |          | miss with the measured r (at least 1.83    |                                            |
-|     | 1.21 ns, and only width_mc fails (32 of 80 |          | over the seeds at ss_cold, 2.51 nominal).  |                                            |
-|     | seeds above 300 ps).                       |          |                                            |                                            |
+| B3  | Pull-down halved (design review R1). With  | medium   | None. The design is not weakened. On the   | the [[fault]] entry halved_pulldown        |
+|     | MNS and MNR at 1 um every ss and sf_cold   |          | extracted netlist the entry is caught      |                                            |
+|     | point of the schematic converts, the delay |          | after all, at ss_cold, VDDH 1.08 V and     |                                            |
+|     | stays at most 1.21 ns, and only width_mc   |          | VDDL 0.7 V; r on the schematic is at least |                                            |
+|     | fails (32 of 80 seeds above 300 ps).       |          | 1.83 over the seeds, 2.51 nominal.         |                                            |
 +-----+--------------------------------------------+----------+--------------------------------------------+--------------------------------------------+
 | B4  | The pulse bench measured the first pulse   | low      | One conditioning pulse 10 ns ahead of the  | the pulse bench and its own tests          |
 |     | after the operating point. A later pulse   |          | measured one.                              |                                            |
@@ -121,3 +121,42 @@ seeds (at most 285 nA), VDDL at 1.2 V above VDDH at 1.08 V, input pulses and
 glitches of 50 to 600 ps, a race between set and reset, IN held high for
 100 us, VDDL ramping up after VDDH with IN low, and static current in either
 input state.
+
+4 Review of the VDDL-loss reset
+===============================
+
+Finding B1 was answered by a VDDL-presence reset in ``wake_lsb``: MNVS holds
+a node LOST low while VDDL is up, leakage of MPVP and the gate current of
+MNVG pull it up without VDDL, and through the inverter MPVI and MNVI the
+device MPQV then holds QB high, so the latch's weak pull-down takes OUT low.
+The reset was reviewed in the same way, by a second reviewer with no part in
+it, on the schematic of study variant b48. The findings are listed in the
+following table.
+
++-----+--------------------------------------------+----------+--------------------------------------------+--------------------------------------------+
+| No. | Failing case                               | Severity | Fix, or reason for none                    | Covered by                                 |
++=====+============================================+==========+============================================+============================================+
+| V1  | VDDL falling over 1 ms at ss_cold, VDDH    | medium   | None in the circuit, because a faster      | pending ``witrail:miss:vddl_loss_release`` |
+|     | 1.08 V. OUT stays above 0.1 VDDH for up to |          | release needs a pull-up that conducts      |                                            |
+|     | 1.36 ms after VDDL is below 1 mV (seeds 27,|          | while VDDL is present. The release time is |                                            |
+|     | 29 and 36). Architecture section 3.4 gives |          | listed as a miss, and the project's own    |                                            |
+|     | no time allowance.                         |          | check times it from the start of a 100 ns  |                                            |
+|     |                                            |          | fall only.                                 |                                            |
++-----+--------------------------------------------+----------+--------------------------------------------+--------------------------------------------+
+| V2  | The pending rows idle and idle_hot quoted  | low      | The rows were renewed from the extracted   | ``signoff/pending``                        |
+|     | figures from before the reset (5.9 and     |          | sign-off run.                              |                                            |
+|     | 248 nA against 6.56 and 259.7 nA).         |          |                                            |                                            |
++-----+--------------------------------------------+----------+--------------------------------------------+--------------------------------------------+
+| V3  | The shifter alone draws 40.5 nA (IN low)   | low      | None. The block limit of 400 nA holds with | the idle_hot row                           |
+|     | and 53.1 nA (IN high) at ff_hot and 1.32 V |          | the 24/48 um final stage (259.7 nA         |                                            |
+|     | against its share of 30 nA in architecture |          | nominal, at most 299.9 nA over 40 seeds),  |                                            |
+|     | section 3.2.                               |          | so the chain's unused share covers it.     |                                            |
++-----+--------------------------------------------+----------+--------------------------------------------+--------------------------------------------+
+
+The reviewer checked the following cases and found no fault: LOST and
+LOSTB at VDDL 0.7 V over five corners and ten seeds, the reset device MPQV
+during normal pulses, VDDL lost during a pulse at four more corners over 40
+seeds, VDDL left at 0.15 to 0.6 V, slow VDDL sags of 1 and 10 ms, the trip
+level under mismatch (0.16 to 0.33 V), VDDL returning just ahead of a pulse,
+VDDH ramps of 10 us and slower with VDDL off, the added static current, and
+the halved pull-down of finding R1 with the reset in.

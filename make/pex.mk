@@ -13,7 +13,7 @@ PYTHON312    ?= $(firstword $(wildcard /root/.pyenv/versions/3.12*/bin/python3.1
                   $(HOME)/.pyenv/versions/3.12*/bin/python3.12) $(shell command -v python3.12))
 PEX_DIR      := build/pex
 
-.PHONY: kpex extract
+.PHONY: kpex extract handcheck
 
 kpex: $(KPEX)
 
@@ -29,5 +29,11 @@ extract: $(PEX_DIR)/wake_drv.spice
 $(PEX_DIR)/%.spice: $(GDS)/%.gds $(NETLIST_DIR)/%.spice witrail/pex.py | $(KPEX)
 	$(PY) -m witrail.pex --kpex $(KPEX) --gds $< --schematic $(NETLIST_DIR)/$*.spice --cell $* \
 	    --out-dir $(PEX_DIR)/$* --output $@ --report $(PEX_DIR)/$*.report
+
+# The driver's final input, one net compared with a hand estimate from the
+# kit's layer stack; the run fails outside 0.67 to 1.5 times the estimate.
+handcheck: $(PEX_DIR)/wake_drv.spice
+	$(PY) -m witrail.handcap --gds $(GDS)/wake_drv.gds --cell wake_drv --net 2_S3 --extracted $<
+	cat $(PEX_DIR)/wake_drv.report
 
 .DEFAULT_GOAL := $(pex_saved_goal)

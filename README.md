@@ -30,7 +30,17 @@ in doc/design_notes.rst, and the benches are described in doc/benches.rst.
 | `make tradeoff`   | the driver's final stage swept against idle, energy and edge |
 | `make baseline`   | a cross-coupled shifter against candidate A |
 | `make ls-power-b`, `make ls-ramp` | candidate B with VDDL off, and VDDH ramps from 0 V |
+| `make vddl-loss`  | the kept shifter when VDDL is lost during a pulse |
+| `make corners`    | every row at every locked corner on the extracted netlist |
+| `make mc`         | 100 mismatch seeds at tt and ss_cold (`MC_SAMPLES=N` for more) |
 | `signoff sim signoff/wake_drv.toml pulse --corner tt --schematic` | one bench at one corner |
+
+The block is signed off on its extracted netlist. `make extract` runs
+klayout-pex 0.6.12 (2.5D engine, RC mode, TICER reduction) in a Python 3.12
+environment under `$HOME/.local/share/witrail/kpex`, which make creates when
+it is missing, and writes build/pex/wake_drv.spice with its report
+build/pex/wake_drv.report. `make handcheck` compares one net's extracted
+capacitance with a hand estimate from the kit's layer stack.
 
 ## 2 Tools
 
@@ -43,6 +53,7 @@ The project needs the following tools on the machine.
 | xschem | schematics and netlists |
 | ngspice | simulation with the kit's models |
 | Magic and Netgen | extraction and LVS inside `signoff` |
+| klayout-pex (PyPI, Python 3.12) | the extracted netlist that sign-off simulates |
 
 The kit is read from `$PDK_ROOT/ihp-sg13g2`. Only a last line of `SIGNOFF PASS`
 from `signoff run` is signed off. A last line of `SIGNOFF OPEN` means that
