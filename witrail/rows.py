@@ -9,7 +9,7 @@ from .rings import around, mark_block
 from .routing import Channel, RoutingError, label, rect, stack, strap
 
 SUPPLIES = {"VSS", "VDDL", "VDDH"}
-WELLS = {"vddl": "VDDL", "vddh": "VDDH"}
+WELLS = {"vddh": "VDDH", "vddl": "VDDL"}
 
 SPACE = 1.2
 WELL_SPACE_EXTRA = 0.2
