@@ -1364,3 +1364,110 @@ The figures are on the schematic. The VDDL-loss seeds cover ss_cold only,
 and the release bound rests on leakage and on the kit's gate-current model,
 so it is to be confirmed on the extracted netlist. The script's own checks
 are covered by ``tests/test_vddl_loss.py``.
+
+7 Layout, extraction and sign-off
+=================================
+
+The block is laid out whole by ``layout/wake_drv.py``, which takes every
+device's size and connections from the schematic netlist and places them with
+``witrail.rows``. The NMOS devices stand in one row inside a ptap ring on
+VSS that encloses the block. The PMOS devices of the shifter and the driver
+share one n-well on VDDH, and the input inverter's PMOS has its own n-well on
+VDDL, each well in its ntap ring. Every device is one multi-finger Mos with
+its gates, sources and drains strapped. Signal nets run as Metal4 tracks in a
+channel between the rows, fed by Metal3 risers from below and Metal5 risers
+from above. Labelled inner nets (for example ``2_S3``, the driver's final
+input) keep their names in the extracted netlist. The block measures
+64.97 by 22.66 um (1472 um2), so the stretch area row of 400 um2 is missed.
+
+7.1 Extraction
+--------------
+
+The netlist that sign-off simulates is written by ``make extract`` with
+klayout-pex 0.6.12, 2.5D engine, RC mode, and TICER reduction of the nodes
+whose time constant is below 0.1 ps. The report build/pex/wake_drv.report
+names the tool, its version, the engine and the mode. Without the reduction
+the netlist held 1611 resistors and one pulse run took about 40 s, and with
+it the netlist holds 496 resistors and 3930 capacitors (105.5 fF of wiring).
+``signoff`` accepts it as matching the schematic and holding at least half of
+Magic's capacitance.
+
+``make handcheck`` compares the wiring capacitance of ``2_S3`` with a hand
+estimate from the kit's layer stack (``libs.tech/parasitics/itf``), taking
+each conductor's area and perimeter over the substrate with the line-over-
+plane formula of Sakurai and Tamaru. The following table gives the result of
+that command on the block as kept.
+
+=========  ===========
+Conductor  Hand (fF)
+=========  ===========
+GatPoly    4.68
+Metal1     3.65
+Metal2     0.73
+Metal3     1.67
+Metal4     1.13
+Metal5     0.98
+All        12.84
+=========  ===========
+
+The extracted figure is 13.36 fF, 1.04 times the hand estimate. The command
+fails outside 0.67 to 1.5 times, which a factor of 2 in either direction
+would break.
+
+7.2 Run time
+------------
+
+One extracted pulse run at ss_cold, VDDH 1.32 V and VDDL 0.7 V took 4.1 s of
+ngspice on one core, with a 20 ps step (doc/benches.rst, section 3). The
+whole run of ``taskset -c 7 signoff sim signoff/wake_drv.toml pulse
+--corner ss_cold --at vdd=1.32 --at vddl=0.7 --samples 0 -j 1`` took 7.7 s,
+which includes the command's own set-up. In ``bash .ci/run`` on a clean
+clone restricted to two cores (``taskset -c 0,1``), the spec check of the
+448 runs took 1021 s, or 4.6 core-s a run, the four faults took 540 s, and
+the whole CI took 28.7 minutes, within the budget of 48 minutes (design
+review R3).
+
+7.3 Floorplan attempt
+---------------------
+
+The first floorplan placed the VDDL well at the left and the VDDH well to
+its right. On its extracted netlist width_mc missed at 348.25 ps (ss_cold,
+VDDH 1.08 V, VDDL 0.7 V, sample 8, 4 of 320 out), while the schematic gave
+194.9 ps, and the delay at that point grew from 0.93 to 1.57 ns. The
+shifter's weak inner nodes carry most of the added wiring (QB 14.6 fF, LS
+15.1 fF, DS 7.7 fF). Placing the VDDH well first puts the shifter's PMOS
+devices above its NMOS devices and shortens those nets (DS 6.2 fF, DR
+5.7 fF). At the same point over 40 seeds the worst width error fell to
+270.77 ps (``signoff sim`` of the width_mc point on both extracted
+netlists), and the floorplan was kept.
+
+7.4 Sign-off on the extracted netlist
+-------------------------------------
+
+The following table gives the worst figure of every row on the extracted
+netlist of the kept floorplan, from ``signoff run signoff/wake_drv.toml``.
+
+=================  ============  ==========  ====================================  ======
+Row                Worst         Limit       Where (VDDH, VDDL)                    Met
+=================  ============  ==========  ====================================  ======
+conversion         1             1 min       all 90 points                         yes
+conversion_mc      1             1 min       all 320 samples                       yes
+idle               6.55 nA       20 nA       tt, 1.32 V, 1.2 V                     yes
+idle_hot           259.7 nA      400 nA      ff_hot, 1.32 V, 1.2 V                 yes
+delay              1.548 ns      3 ns        ss_cold, 1.08 V, 0.7 V                yes
+width              222.6 ps      300 ps      fs_cold, 1.32 V, 0.7 V                yes
+width_mc           270.8 ps      300 ps      ss_cold, 1.08 V, 0.7 V, sample 27     yes
+energy             1.738 pJ      2 pJ        tt, 1.32 V, 0.7 V                     yes
+delay_agree        0.005 ps      2 ps        ff, 1.32 V, 1.2 V                     yes
+width_agree        0.009 ps      2 ps        tt, 1.08 V, 0.7 V                     yes
+conversion_low     0             1 min       tt_cold, 1.08 V, 0.5 V (stretch)      no
+area               1472 um2      400 um2     bounding box (stretch)                no
+edge               194.9 ps      100 ps      ss_hot, 1.08 V, 0.7 V (stretch)       no
+=================  ============  ==========  ====================================  ======
+
+The four faults of the specification are caught: the deleted ring by the
+ring rule, the opened driver net by LVS, the narrowed contact spacing by the
+kit's DRC (Cnt.b) and the halved pull-downs by the conversion row at
+ss_cold, VDDH 1.08 V and VDDL 0.7 V. On the schematic the halved pull-downs
+still converted (section 4), and the wiring of the layout takes away the
+margin that let them.
