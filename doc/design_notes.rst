@@ -1405,12 +1405,12 @@ GatPoly    4.68
 Metal1     3.65
 Metal2     0.73
 Metal3     1.67
-Metal4     1.13
+Metal4     0.68
 Metal5     0.98
-All        12.84
+All        12.38
 =========  ===========
 
-The extracted figure is 13.36 fF, 1.04 times the hand estimate. The command
+The extracted figure is 13.09 fF, 1.06 times the hand estimate. The command
 fails outside 0.67 to 1.5 times, which a factor of 2 in either direction
 would break.
 
