@@ -59,6 +59,7 @@ check: test signoff
 test: wake_drv
 	$(PY) -m pytest -q tests
 	$(PY) -m witrail check-rings $(GDS)/wake_ls.gds
+	$(PY) -m witrail check-rings $(GDS)/wake_drv.gds
 
 # Both configurations run even when the first one fails, and the target fails
 # when either verdict is FAIL or ERROR (exit 1 or 2).
