@@ -889,8 +889,8 @@ details. Section 3.1 describes two self-cutting halves and a small latch
 skewed to power up reset. In ``wake_lsb`` the skew comes from the latch
 enables MNQD and MNBD, whose gates are on INB and IN in the VDDL domain, and
 from the weak pull-down MNLW, and each half has a restore device (MPSR, MPRR)
-besides its cut. These devices are not in the architecture and are to be
-reviewed before the cell is kept.
+besides its cut. These devices are not in the architecture, and their review
+before the cell was kept is recorded in the design review record, section 3.
 
 The following points stay open.
 

@@ -9,7 +9,7 @@ from witrail import handcap
 from witrail.handcap import HandError, estimate, extracted_net, plate_and_fringe, read_stack
 from witrail.pex import PexError
 
-LINE_FF = 0.8608   # 10 x 1 um Metal4 line, worked out by hand below
+LINE_FF = 0.8608   # 10 x 1 um Metal4 line, from the hand calculation below
 
 
 @pytest.fixture(scope="module")

@@ -10,7 +10,8 @@ from pathlib import Path
 import klayout.db as db
 
 from . import tech as technology
-from .pex import PexError, capacitance_ff, logical_lines
+from .netlist import logical_lines
+from .pex import PexError, capacitance_ff
 from .tech import TechError
 
 EPSILON_0 = 8.854e-3   # fF/um

@@ -38,18 +38,22 @@ def microns(text, line):
     return value * 1e6 if not match.group(2) and value < 1e-3 else value
 
 
-def read_subckts(text):
-    """Subcircuits as name -> (ports, element lines); continuations joined."""
+def logical_lines(text):
+    """SPICE lines with continuations joined, comments dropped."""
     lines = []
     for raw in text.splitlines():
         if raw.startswith("+") and lines:
             lines[-1] += " " + raw[1:].strip()
         elif raw.strip() and not raw.lstrip().startswith("*"):
             lines.append(raw.strip())
+    return lines
 
+
+def read_subckts(text):
+    """Subcircuits as name -> (ports, element lines); continuations joined."""
     subckts = {}
     current = None
-    for line in lines:
+    for line in logical_lines(text):
         words = line.split()
         head = words[0].lower()
         if head == ".subckt":

@@ -11,6 +11,8 @@ import sys
 import time
 from pathlib import Path
 
+from .netlist import logical_lines
+
 ENGINE = "2.5D"
 MODE = "RC"
 TOOL = "klayout-pex"
@@ -28,17 +30,6 @@ class PexError(Exception):
 # ------------------------------------------------------------------------------
 #  Netlists
 # ------------------------------------------------------------------------------
-
-def logical_lines(text):
-    """SPICE lines with continuations joined, comments dropped."""
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:].strip()
-        elif raw.strip() and not raw.lstrip().startswith("*"):
-            lines.append(raw.strip())
-    return lines
-
 
 def subckt_ports(text, cell):
     """Port names of .subckt cell, in order; a missing definition fails."""

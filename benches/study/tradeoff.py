@@ -14,7 +14,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from values import CONFIG, StudyError, read_values  # noqa: E402
+from values import CONFIG, StudyError, check_idle, read_values, worst  # noqa: E402
 
 LIMITS_FILE = Path("signoff/wake_drv.limits.toml")
 NETLIST_DIR = Path("build/netlist/study")
@@ -118,23 +118,6 @@ def check_pulse(found, points):
         if missing:
             raise StudyError(f"the pulse run at {point} gave no {', '.join(missing)}")
 
-
-def check_idle(found, points):
-    for point in points:
-        if "current_na" not in found.get(point, {}):
-            raise StudyError(f"the idle run at {point} gave no current_na")
-
-
-def worst(pairs):
-    """Largest (value, point) of (point, value) pairs, the first on a tie."""
-    pairs = list(pairs)
-    if not pairs:
-        raise StudyError("no value to take the worst of")
-    point, value = pairs[0]
-    for other, candidate in pairs[1:]:
-        if candidate > value:
-            point, value = other, candidate
-    return value, point
 
 
 def worst_of(found, points, figure):

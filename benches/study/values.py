@@ -44,3 +44,21 @@ def read_values(path):
         except ValueError:
             raise StudyError(f"{path}: row {row['row']} at {row['where']} has value {row['value']!r}") from None
     return rows
+
+
+def check_idle(found, points):
+    for point in points:
+        if "current_na" not in found.get(point, {}):
+            raise StudyError(f"the idle run at {point} gave no current_na")
+
+
+def worst(pairs):
+    """Largest (value, point) of (point, value) pairs, the first on a tie."""
+    pairs = list(pairs)
+    if not pairs:
+        raise StudyError("no value to take the worst of")
+    point, value = pairs[0]
+    for other, candidate in pairs[1:]:
+        if candidate > value:
+            point, value = other, candidate
+    return value, point
