@@ -8,22 +8,18 @@ import dataclasses
 import shlex
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(ROOT))
 
-from values import CONFIG, StudyError, check_idle, read_values, worst  # noqa: E402
+import values  # noqa: E402
+from values import (CONFIG, CORNERS, LIMITS_FILE, NETLIST_DIR, Point, StudyError, check_idle,  # noqa: E402
+                    grid, parse_where, read_values, table, worst)
 from benches import ls_ratio  # noqa: E402
 
-LIMITS_FILE = Path("signoff/wake_drv.limits.toml")
-NETLIST_DIR = Path("build/netlist/study")
 DEFAULT_OUT = Path("build/study/compare")
-
-CORNERS = tuple(f"{process}{suffix}" for process in ("tt", "ss", "ff", "sf", "fs")
-                for suffix in ("_cold", "", "_hot"))
 
 
 @dataclasses.dataclass(frozen=True)
@@ -76,58 +72,12 @@ CONVERTED = ("delay_ns", "width_error_ps")
 #  Points and figures
 # ==============================================================================
 
-@dataclasses.dataclass(frozen=True, order=True)
-class Point:
-    corner: str
-    vdd: float
-    vddl: float
-    sample: int = 0
-
-    def __str__(self):
-        text = f"{self.corner} {self.vdd:g}/{self.vddl:g}"
-        return f"{text} seed {self.sample}" if self.sample else text
-
-
-def grid(corners, vdds, vddls, samples=0):
-    return [Point(corner, vdd, vddl, sample) for corner in corners for vdd in vdds for vddl in vddls
-            for sample in range(samples + 1)]
-
-
-def parse_where(text):
-    """Point of a values.csv 'where' such as 'ss_cold vdd=1.08 vddl=0.7 sample 3'."""
-    parts = text.split()
-    sample = 0
-    if len(parts) >= 2 and parts[-2] == "sample":
-        if not parts[-1].isdigit() or int(parts[-1]) < 1:
-            raise StudyError(f"cannot read the point {text!r}")
-        sample = int(parts[-1])
-        parts = parts[:-2]
-    settings = {}
-    for part in parts[1:]:
-        name, equals, value = part.partition("=")
-        if not equals or name in settings:
-            raise StudyError(f"cannot read the point {text!r}")
-        settings[name] = value
-    if not parts or parts[0] not in CORNERS or set(settings) != {"vdd", "vddl"}:
-        raise StudyError(f"cannot read the point {text!r}")
-    try:
-        return Point(parts[0], float(settings["vdd"]), float(settings["vddl"]), sample)
-    except ValueError:
-        raise StudyError(f"cannot read the point {text!r}") from None
-
-
 def collect(rows):
-    """Figures by point from values.csv rows; two rows of one figure must agree."""
-    found = {}
-    for row in rows:
-        if row["row"] not in ROW_FIGURES:
-            raise StudyError(f"values.csv holds the unknown row {row['row']!r}")
-        figure = ROW_FIGURES[row["row"]]
-        figures = found.setdefault(parse_where(row["where"]), {})
-        if figure in figures and figures[figure] != row["value"]:
-            raise StudyError(f"{figure} at {row['where']} is given as {figures[figure]:g} and {row['value']:g}")
-        figures[figure] = row["value"]
-    return found
+    return values.collect(rows, ROW_FIGURES)
+
+
+def read_limits(path=LIMITS_FILE):
+    return values.read_limits(("conversion", "delay", "width", "width_mc", "energy", "idle", "idle_hot"), path)
 
 
 def check_pulse(found, points, conversion_only=False):
@@ -144,7 +94,6 @@ def check_pulse(found, points, conversion_only=False):
             missing = [name for name in converted if name not in figures]
         if missing:
             raise StudyError(f"the pulse run at {point} gave no {', '.join(missing)}")
-
 
 
 def least(pairs):
@@ -318,26 +267,6 @@ def ratio_table(measured, corners, samples):
     return ratios
 
 
-def read_limits(path=LIMITS_FILE):
-    """Maximum or minimum of each locked row, by row name."""
-    try:
-        data = tomllib.loads(Path(path).read_text())
-    except OSError as error:
-        raise StudyError(f"cannot read {path}: {error.strerror}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise StudyError(f"{path}: {error}") from None
-    limits = {}
-    for spec in data.get("spec", []):
-        bound = spec.get("max", spec.get("min"))
-        if isinstance(bound, (int, float)):
-            limits[spec.get("name")] = float(bound)
-    needed = ("conversion", "delay", "width", "width_mc", "energy", "idle", "idle_hot")
-    missing = [name for name in needed if name not in limits]
-    if missing:
-        raise StudyError(f"{path} sets no limit for {', '.join(missing)}")
-    return limits
-
-
 def checks(result, limits):
     """Each check of one candidate by name, True when met."""
     return {
@@ -400,16 +329,6 @@ def run_candidate(candidate, out, samples, jobs, log):
 # ==============================================================================
 #  Report
 # ==============================================================================
-
-def table(title, columns, rows):
-    widths = [max(len(column), *(len(row[index]) for row in rows)) if rows else len(column)
-              for index, column in enumerate(columns)]
-    print(f"\n{title}")
-    print("  ".join(column.ljust(width) for column, width in zip(columns, widths)).rstrip())
-    print("  ".join("=" * width for width in widths))
-    for row in rows:
-        print("  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip())
-
 
 def at(found, digits):
     return f"{found[0]:.{digits}f} at {found[1]}"

@@ -9,19 +9,15 @@ import re
 import shlex
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from values import CONFIG, StudyError, check_idle, read_values, worst  # noqa: E402
+import values  # noqa: E402
+from values import (CONFIG, CORNERS, LIMITS_FILE, NETLIST_DIR, Point, StudyError, check_idle,  # noqa: E402
+                    grid, read_values, table, worst)
 
-LIMITS_FILE = Path("signoff/wake_drv.limits.toml")
-NETLIST_DIR = Path("build/netlist/study")
 DEFAULT_OUT = Path("build/study/tradeoff")
-
-CORNERS = tuple(f"{process}{suffix}" for process in ("tt", "ss", "ff", "sf", "fs")
-                for suffix in ("_cold", "", "_hot"))
 
 SWEEP    = ("d40", "d48", "d56", "d64")
 BASELINE = ("a", "x")
@@ -61,50 +57,17 @@ CONVERTED = ("delay_ns", "width_error_ps", "edge_ps", "delay_agree_ps", "width_a
 #  Points and figures
 # ==============================================================================
 
-@dataclasses.dataclass(frozen=True, order=True)
-class Point:
-    corner: str
-    vdd: float
-    vddl: float
-
-    def __str__(self):
-        return f"{self.corner} {self.vdd:g}/{self.vddl:g}"
-
-
-def grid(corners, vdds, vddls):
-    return [Point(corner, vdd, vddl) for corner in corners for vdd in vdds for vddl in vddls]
-
-
+# The sweep and the baseline run no mismatch samples, so a sample is an error.
 def parse_where(text):
-    """Point of a values.csv 'where' such as 'ss_cold vdd=1.08 vddl=0.7'."""
-    parts = text.split()
-    settings = {}
-    for part in parts[1:]:
-        name, equals, value = part.partition("=")
-        if not equals or name in settings:
-            raise StudyError(f"cannot read the point {text!r}")
-        settings[name] = value
-    if not parts or parts[0] not in CORNERS or set(settings) != {"vdd", "vddl"}:
-        raise StudyError(f"cannot read the point {text!r}")
-    try:
-        return Point(parts[0], float(settings["vdd"]), float(settings["vddl"]))
-    except ValueError:
-        raise StudyError(f"cannot read the point {text!r}") from None
+    return values.parse_where(text, samples=False)
 
 
 def collect(rows):
-    """Figures by point from values.csv rows; two rows of one figure must agree."""
-    found = {}
-    for row in rows:
-        if row["row"] not in ROW_FIGURES:
-            raise StudyError(f"values.csv holds the unknown row {row['row']!r}")
-        figure = ROW_FIGURES[row["row"]]
-        figures = found.setdefault(parse_where(row["where"]), {})
-        if figure in figures and figures[figure] != row["value"]:
-            raise StudyError(f"{figure} at {row['where']} is given as {figures[figure]:g} "
-                             f"and {row['value']:g}")
-        figures[figure] = row["value"]
-    return found
+    return values.collect(rows, ROW_FIGURES, samples=False)
+
+
+def read_limits(path=LIMITS_FILE):
+    return values.read_limits(("conversion", "delay", "width", "energy", "idle", "idle_hot", "edge"), path)
 
 
 def check_pulse(found, points):
@@ -119,7 +82,6 @@ def check_pulse(found, points):
             raise StudyError(f"the pulse run at {point} gave no {', '.join(missing)}")
 
 
-
 def worst_of(found, points, figure):
     return worst((point, found[point][figure]) for point in points if figure in found[point])
 
@@ -127,27 +89,6 @@ def worst_of(found, points, figure):
 # ==============================================================================
 #  Inputs
 # ==============================================================================
-
-def read_limits(path=LIMITS_FILE):
-    """Maximum or minimum of each locked row, by row name."""
-    try:
-        data = tomllib.loads(Path(path).read_text())
-    except OSError as error:
-        raise StudyError(f"cannot read {path}: {error.strerror}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise StudyError(f"{path}: {error}") from None
-
-    limits = {}
-    for spec in data.get("spec", []):
-        bound = spec.get("max", spec.get("min"))
-        if isinstance(bound, (int, float)):
-            limits[spec.get("name")] = float(bound)
-    needed = ("conversion", "delay", "width", "energy", "idle", "idle_hot", "edge")
-    missing = [name for name in needed if name not in limits]
-    if missing:
-        raise StudyError(f"{path} sets no limit for {', '.join(missing)}")
-    return limits
-
 
 DEVICE = re.compile(r"^X\S+\s+(\S+)\s+\S+\s+\S+\s+\S+\s+(sg13_lv_[np]mos)\s+(.*)$", re.IGNORECASE)
 
@@ -334,16 +275,6 @@ def misses(found, points, figure, limit, lower=False):
 # ==============================================================================
 #  Report
 # ==============================================================================
-
-def table(title, columns, rows):
-    widths = [max(len(column), *(len(row[index]) for row in rows)) if rows else len(column)
-              for index, column in enumerate(columns)]
-    print(f"\n{title}")
-    print("  ".join(column.ljust(width) for column, width in zip(columns, widths)).rstrip())
-    print("  ".join("=" * width for width in widths))
-    for row in rows:
-        print("  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip())
-
 
 def number(value, digits):
     return "none" if value is None else f"{value:.{digits}f}"
