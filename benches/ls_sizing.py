@@ -502,16 +502,21 @@ def plan(shifter, netlist, group, cell=CELL):
     return runs
 
 
-def execute(run, out, netlist, kit_root):
+def simulate(run, out, netlist, kit_root, netlist_text=None):
+    """Run one deck in its own folder and read its measures into run.values.
+
+    Returns False, with the reason in run.problems, when ngspice fails or a
+    measure is missing.
+    """
     folder = out / run.name
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     shutil.copyfile(kit_root / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
-    if run.netlist_text is None:
+    if netlist_text is None:
         shutil.copyfile(netlist, folder / netlist.name)
     else:
-        (folder / netlist.name).write_text(run.netlist_text)
+        (folder / netlist.name).write_text(netlist_text)
     (folder / "deck.sp").write_text(run.deck)
 
     environment = dict(os.environ, PDK=KIT, PDK_ROOT=str(kit_root.parent), OMP_NUM_THREADS="1")
@@ -525,6 +530,12 @@ def execute(run, out, netlist, kit_root):
         run.values = parse_measures(folder / OUTPUT_NAME, run.measures, run.optional)
     except SizingError as error:
         run.problems.append(str(error))
+        return False
+    return True
+
+
+def execute(run, out, netlist, kit_root):
+    if not simulate(run, out, netlist, kit_root, run.netlist_text):
         return run
 
     if run.kind == "pulse" and run.start == "halved":

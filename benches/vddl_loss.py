@@ -7,7 +7,6 @@ import argparse
 import dataclasses
 import os
 import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -15,7 +14,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches.ls_sizing import KIT, MODEL_LIB, OUTPUT_NAME, SizingError, parse_measures  # noqa: E402
+from benches.ls_sizing import KIT, MODEL_LIB, SizingError, _table, _value, simulate  # noqa: E402
 
 CELL       = "wake_drv"
 SHIFTER    = "wake_lsb"
@@ -326,25 +325,7 @@ def plan(netlist, instance, seeds):
 
 
 def execute(run, out, netlist, kit_root):
-    folder = out / run.name
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    shutil.copyfile(kit_root / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
-    shutil.copyfile(netlist, folder / netlist.name)
-    (folder / "deck.sp").write_text(run.deck)
-
-    environment = dict(os.environ, PDK=KIT, PDK_ROOT=str(kit_root.parent), OMP_NUM_THREADS="1")
-    with open(folder / OUTPUT_NAME, "w") as output:
-        status = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
-                                stdout=output, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-
-    try:
-        if status.returncode != 0:
-            raise SizingError(f"ngspice exited with {status.returncode}, see {folder / OUTPUT_NAME}")
-        run.values = parse_measures(folder / OUTPUT_NAME, run.measures, run.optional)
-    except SizingError as error:
-        run.problems.append(str(error))
+    if not simulate(run, out, netlist, kit_root):
         return run
 
     if run.kind == "loss":
@@ -359,21 +340,6 @@ def execute(run, out, netlist, kit_root):
 # ==============================================================================
 #  Report
 # ==============================================================================
-
-def _table(title, columns, rows):
-    if not rows:
-        return
-    widths = [max(len(column), *(len(row[index]) for row in rows)) for index, column in enumerate(columns)]
-    print(f"\n{title}")
-    print("  ".join(column.rjust(width) for column, width in zip(columns, widths)))
-    print("  ".join("-" * width for width in widths))
-    for row in rows:
-        print("  ".join(cell.rjust(width) for cell, width in zip(row, widths)))
-
-
-def _value(run, name, scale, digits):
-    return f"{run.values[name] * scale:.{digits}f}" if name in run.values else "-"
-
 
 def _release(run):
     if run.problems and "release" not in run.values:

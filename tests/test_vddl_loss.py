@@ -7,7 +7,7 @@ import re
 import pytest
 
 from benches import vddl_loss
-from benches.ls_sizing import SizingError
+from benches.ls_sizing import SizingError, parse_measures
 from conftest import CASES
 
 LOSS_CASES = CASES / "vddl_loss"
@@ -27,7 +27,7 @@ XMPQV QB LOSTB VDDH VDDH sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
 
 
 def loss(path):
-    return vddl_loss.parse_measures(path, vddl_loss.LOSS_MEASURES, vddl_loss.LOSS_OPTIONAL)
+    return parse_measures(path, vddl_loss.LOSS_MEASURES, vddl_loss.LOSS_OPTIONAL)
 
 
 def released(**changes):
