@@ -270,20 +270,27 @@ def ratio_deck(corner, shifter, vddh, vddl, pull_down_width):
     return "\n".join(lines + _control("run")) + "\n"
 
 
-def off_deck(corner, start, netlist_name, cell=CELL):
-    # VDDL is off and IN is low. With both pull-downs off, a shifter can hold
-    # OUT high (candidate A does through MPC and its mirror), so the sweep
-    # starts once from OUT low and once from OUT high. The fraction source is bench-only and stops at 0.12 V, where
-    # the division is still well defined.
-    lines = _header(f"{cell} VDDL off, {corner}, OUT starting {start}", corner, netlist_name)
-    lines += [
-        f"VDDH vddh 0 {OFF_VDDH}",
+def _off_fixture(cell):
+    """VDDL off, IN low, and the first driver stage as OUT's load."""
+    return [
         "VLOAD vload vddh 0",
         "VDDL vddl 0 0",
         "VIN in 0 0",
         f"XDUT in out vddl vddh 0 {cell}",
         f"XLOADN load out 0 0 sg13_lv_nmos {LOAD_NMOS}",
         f"XLOADP load out vload vload sg13_lv_pmos {LOAD_PMOS}",
+    ]
+
+
+def off_deck(corner, start, netlist_name, cell=CELL):
+    # VDDL is off and IN is low. With both pull-downs off, a shifter can hold
+    # OUT high (candidate A does through MPC and its mirror), so the sweep
+    # starts once from OUT low and once from OUT high. The fraction source is
+    # bench-only and stops at 0.12 V, where the division is still well defined.
+    lines = _header(f"{cell} VDDL off, {corner}, OUT starting {start}", corner, netlist_name)
+    lines += [
+        f"VDDH vddh 0 {OFF_VDDH}",
+        *_off_fixture(cell),
         "BFRACTION fraction 0 V=v(out)/v(vddh)",
         f".nodeset v(out)={OFF_VDDH if start == 'high' else 0}",
         f".dc VDDH {OFF_VDDH} 0.12 -0.12",
@@ -299,12 +306,7 @@ def ramp_deck(corner, ramp_ns, netlist_name, cell=CELL):
     lines = _header(f"{cell} VDDH ramp over {ramp_ns:g} ns, VDDL off, {corner}", corner, netlist_name)
     lines += [
         f"VDDH vddh 0 PWL(0 0 {ramp_ns:g}n {OFF_VDDH})",
-        "VLOAD vload vddh 0",
-        "VDDL vddl 0 0",
-        "VIN in 0 0",
-        f"XDUT in out vddl vddh 0 {cell}",
-        f"XLOADN load out 0 0 sg13_lv_nmos {LOAD_NMOS}",
-        f"XLOADP load out vload vload sg13_lv_pmos {LOAD_PMOS}",
+        *_off_fixture(cell),
         "BFRACTION fraction 0 V=v(out)/max(v(vddh),0.12)",
         f".tran {ramp_ns / 2000:g}n {stop:g}n",
         ".save v(out) v(vddh) v(fraction)",
