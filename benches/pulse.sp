@@ -67,12 +67,25 @@ let late  = in_fall + 3n
 * ------------------------------------------------------------------------------
 
 * The conditioning pulse is a real pulse too, so it must lift OUT as well.
+* OUT must stay low to the end of the run, and a MIN over the after window
+* would pass an OUT that falls and then rises again when a cut-off mirror
+* node recharges.
+meas tran out_start  max v(out) from=0 to=$&conditioning_rise
 meas tran out_first  max v(out) from=$&conditioning_rise to=$&quiet
 meas tran out_before max v(out) from=$&quiet   to=$&in_rise
 meas tran out_during max v(out) from=$&in_rise to=$&late
-meas tran out_after  min v(out) from=$&late    to=$&t_end
+meas tran out_after  max v(out) from=$&late    to=$&t_end
 
-let converted = (out_first gt out_high) and (out_before lt out_low) and (out_during gt out_high) and (out_after lt out_low)
+* One rising crossing per pulse window, so the second search must find
+* nothing. Both are preset to -1 because a measure that finds nothing leaves
+* its vector as it was.
+let first_again  = -1
+let second_again = -1
+meas tran first_again  when v(out)=$&out_half rise=2 from=0         to=$&quiet
+meas tran second_again when v(out)=$&out_half rise=2 from=$&in_rise to=$&late
+let single = (first_again lt 0) and (second_again lt 0)
+
+let converted = (out_start lt out_low) and (out_first gt out_high) and (out_before lt out_low) and (out_during gt out_high) and (out_after lt out_low) and single
 print converted
 
 * ------------------------------------------------------------------------------

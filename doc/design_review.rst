@@ -160,3 +160,28 @@ seeds, VDDL left at 0.15 to 0.6 V, slow VDDL sags of 1 and 10 ms, the trip
 level under mismatch (0.16 to 0.33 V), VDDL returning just ahead of a pulse,
 VDDH ramps of 10 us and slower with VDDL off, the added static current, and
 the halved pull-down of finding R1 with the reset in.
+
+5 Second review of the plan
+===========================
+
+Two cases were found by reading the plan and the specification after the
+first block had landed, without simulation. Each was run on the block as it
+stands, and both held for the plan. The cases are listed in the following
+table.
+
++-----+--------------------------------------------+----------+--------------------------------------------+--------------------------------------------+
+| No. | Failing case                               | Severity | Fix, or reason for none                    | Covered by                                 |
++=====+============================================+==========+============================================+============================================+
+| S1  | converted took the MIN of OUT after the    | high     | The pulse bench takes the MAX of OUT from  | ``tests/test_pulse_deck.py`` (the deck on  |
+|     | measured pulse. An OUT that falls and then |          | 3 ns after IN falls to the end of the run, |  stand-in outputs that rise again);        |
+|     | rises again, when a cut-off mirror node of |          | requires OUT low before each pulse, and    | ``tests/test_waves.py``; the rows          |
+|     | candidate B recharges, still read as       |          | fails a pulse window with a second rising  | conversion and conversion_mc               |
+|     | converted.                                 |          | crossing of VDDH/2. The numpy measurement  |                                            |
+|     |                                            |          | follows the same rule. On the extracted    |                                            |
+|     |                                            |          | block no point rises again.                |                                            |
++-----+--------------------------------------------+----------+--------------------------------------------+--------------------------------------------+
+| S2  | The bench ran one pulse from the operating | medium   | Already answered by finding B4: a          | the pulse bench; the first pulse stands    |
+|     | point, so no row saw a pulse whose inner   |          | conditioning pulse 10 ns ahead of the      | in ``signoff/pending``                     |
+|     | nodes start where an earlier pulse left    |          | measured one, at every corner and seed,    | (``witrail:design:first_pulse``)           |
+|     | them.                                      |          | and it must convert too.                   |                                            |
++-----+--------------------------------------------+----------+--------------------------------------------+--------------------------------------------+

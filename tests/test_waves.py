@@ -300,7 +300,7 @@ def test_low_level_before_just_past(past, converted):
 def test_before_window_start(end, converted):
     time, wave_in = stimulus()
     wave_out = output(time)
-    wave_out[(time > QUIET - 0.5e-9) & (time < end)] = VDDH
+    wave_out[(time > FIRST + 1e-9) & (time < end)] = VDDH
     assert measure(time, wave_in, wave_out).converted == converted
 
 
@@ -312,12 +312,59 @@ def test_low_level_after_just_past(past, converted):
     assert pulse.converted == converted
 
 
-def test_late_edges_inside_their_windows_convert():
+# OUT that falls and then rises again when a cut-off mirror node recharges
+# (design review, second round, case 1): a MIN over the after window passed it
+@pytest.mark.parametrize("height, converted", [(0.1 * VDDH - NUDGE, 1), (0.1 * VDDH + NUDGE, 0), (VDDH, 0)])
+def test_rise_after_the_late_window(height, converted):
     time, wave_in = stimulus()
-    pulse = measure(time, wave_in, output(time, waves.LATE + 0.2e-9, waves.LATE + 0.4e-9))
+    wave_out = output(time)
+    late = SECOND + WIDTH + waves.LATE
+    wave_out[(time > late + 1e-9) & (time < late + 1.5e-9)] = height
+    pulse = measure(time, wave_in, wave_out)
+    assert pulse.both_edges
+    assert pulse.converted == converted
+
+
+@pytest.mark.parametrize("window", ["first", "second"])
+def test_second_rise_inside_a_pulse_window(window):
+    # OUT falls after the pulse and comes back above VDDH/2 for 0.5 ns, all
+    # inside the window that a slow but legal edge may use
+    time, wave_in = stimulus()
+    wave_out = output(time)
+    start = (FIRST if window == "first" else SECOND) + WIDTH + 1.5e-9
+    wave_out[(time > start) & (time < start + 0.5e-9)] = 0.6 * VDDH
+    assert measure(time, wave_in, wave_out).converted == 0
+
+    wave_out[(time > start) & (time < start + 0.5e-9)] = 0.5 * VDDH - 1e-3
+    assert measure(time, wave_in, wave_out).converted == 1
+
+
+@pytest.mark.parametrize("past, converted", [(-NUDGE, 1), (NUDGE, 0)])
+def test_output_before_the_first_pulse(past, converted):
+    time, wave_in = stimulus()
+    wave_out = output(time)
+    wave_out[time < 0.5e-9] = 0.1 * VDDH + past
+    assert measure(time, wave_in, wave_out).converted == converted
+
+
+def test_rises_counts_inside_its_window():
+    time = np.arange(0.0, 10e-9, STEP)
+    wave = trapezoid(time, 2e-9, 0.1e-9, 1e-9, 1.0) + trapezoid(time, 6e-9, 0.1e-9, 1e-9, 1.0)
+    assert waves.rises(time, wave, 0.5, 0.0, 10e-9) == 2
+    assert waves.rises(time, wave, 0.5, 0.0, 5e-9) == 1
+    assert waves.rises(time, wave, 0.5, 3e-9, 10e-9) == 1
+    assert waves.rises(time, wave, 0.5, 7e-9, 10e-9) == 0
+
+
+@pytest.mark.parametrize("fall_delay, converted", [(waves.LATE - 0.2e-9, 1), (waves.LATE + 0.2e-9, 0)])
+def test_late_edges_against_their_windows(fall_delay, converted):
+    # OUT must be low again 3 ns after IN falls, while its rise may come later
+    # than 3 ns after IN rises
+    time, wave_in = stimulus()
+    pulse = measure(time, wave_in, output(time, waves.LATE + 0.2e-9, fall_delay))
     assert pulse.out_rise > pulse.in_rise + waves.LATE
-    assert pulse.out_fall > pulse.in_fall + waves.LATE
-    assert pulse.converted == 1
+    assert pulse.both_edges
+    assert pulse.converted == converted
 
 
 @pytest.mark.parametrize("past, found", [(NUDGE, True), (-NUDGE, False)])

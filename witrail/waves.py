@@ -145,6 +145,17 @@ def crossing(time, wave, level, rising, number=1, start=None):
     return float(chosen[number - 1]) if len(chosen) >= number else None
 
 
+def rises(time, wave, level, start, stop):
+    """Number of rising crossings of level from start to stop."""
+    time, wave = np.asarray(time, dtype=float), np.asarray(wave, dtype=float)
+    kept = time >= start
+    time, wave = time[kept], wave[kept]
+    if len(time) < 2:
+        return 0
+    times, rising = crossings(time, wave, level)
+    return int(np.count_nonzero(rising & (times <= stop)))
+
+
 def extreme(time, wave, start, stop, kind):
     """Largest or smallest sample from start to stop, both ends included."""
     inside = (time >= start) & (time <= stop)
@@ -213,9 +224,13 @@ def measure_pulse(time, wave_in, wave_out, vddl, vddh):
     # Conversion
     quiet = conditioning_fall + LATE
     late = in_fall + LATE
+    single = (rises(time, wave_out, HALF * vddh, time[0], quiet) <= 1
+              and rises(time, wave_out, HALF * vddh, in_rise, late) <= 1)
     converted = int(
-        extreme(time, wave_out, conditioning_rise, quiet, "max") > HIGH * vddh
+        extreme(time, wave_out, time[0], conditioning_rise, "max") < LOW * vddh
+        and extreme(time, wave_out, conditioning_rise, quiet, "max") > HIGH * vddh
         and extreme(time, wave_out, quiet, in_rise, "max") < LOW * vddh
         and extreme(time, wave_out, in_rise, late, "max") > HIGH * vddh
-        and extreme(time, wave_out, late, time[-1], "min") < LOW * vddh)
+        and extreme(time, wave_out, late, time[-1], "max") < LOW * vddh
+        and single)
     return Pulse(in_rise, in_fall, out_rise, out_fall, converted)
