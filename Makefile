@@ -17,7 +17,12 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 include make/netlist.mk
 -include make/sizing.mk
 include make/pex.mk
+include make/lef.mk
+include make/verilog.mk
+include make/datasheet.mk
 include make/characterise.mk
+-include make/power.mk
+-include make/crossings.mk
 -include make/study.mk
 -include make/tradeoff.mk
 
@@ -25,7 +30,7 @@ include make/characterise.mk
 #  Main job
 # ------------------------------------------------------------------------------
 
-wake_drv: layouts netlist study-netlists
+wake_drv: layouts netlist study-netlists lef datasheet-static
 
 layouts: $(GDS)/sample_nmos.gds $(GDS)/wake_ls.gds $(GDS)/wake_drv.gds
 
@@ -58,16 +63,20 @@ check: test signoff
 
 test: wake_drv
 	$(PY) -m pytest -q tests
+	$(MAKE) --no-print-directory verilog-check
 	$(PY) -m witrail check-rings $(GDS)/wake_ls.gds
 	$(PY) -m witrail check-rings $(GDS)/wake_drv.gds
 
 # Both configurations run even when the first one fails, and the target fails
-# when either verdict is FAIL or ERROR (exit 1 or 2).
+# when either verdict is FAIL or ERROR (exit 1 or 2). The datasheet's figures
+# are rendered from the wake_drv report whatever its verdict, and a missing
+# report fails the target.
 signoff: wake_drv extract handcheck
 	status=0; \
 	for config in signoff/primitives.toml signoff/wake_drv.toml; do \
 	    signoff run $$config || status=$$?; \
 	done; \
+	$(MAKE) --no-print-directory datasheet-figures || status=1; \
 	exit $$status
 
 clean:

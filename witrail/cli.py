@@ -1,5 +1,5 @@
 # ==============================================================================
-#  cli.py   command line that draws single primitives
+#  cli.py   command line for primitives, rings and LEF
 # ==============================================================================
 
 import argparse
@@ -11,6 +11,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from . import lef
 from . import tech as technology
 from .devices import DEVICES, Mos
 from .rings import KINDS, around, check_layout, mark_block
@@ -93,7 +94,17 @@ def remove_folders(folders):
 
 
 def write_gds(layout, output):
-    """Write layout to output through a temporary file in the same folder.
+    options = db.SaveLayoutOptions()
+    options.format = "GDS2"
+    replace_file(output, lambda path: layout.write(path, options))
+
+
+def write_text(text, output):
+    replace_file(output, lambda path: Path(path).write_text(text, newline="\n"))
+
+
+def replace_file(output, fill):
+    """Write output through a temporary file in the same folder.
 
     Only a complete file is renamed into place, so a failed run leaves neither
     a partial output nor the temporary file behind.
@@ -108,9 +119,7 @@ def write_gds(layout, output):
     try:
         handle, temporary = tempfile.mkstemp(prefix=f".{output.name}.", suffix=".part", dir=output.parent)
         os.close(handle)
-        options = db.SaveLayoutOptions()
-        options.format = "GDS2"
-        layout.write(temporary, options)
+        fill(temporary)
 
         # mkstemp creates the file as 0600
         mask = os.umask(0)
@@ -240,10 +249,53 @@ def run_check_rings(arguments):
 
 
 # ------------------------------------------------------------------------------
+#  lef
+# ------------------------------------------------------------------------------
+
+def add_lef(commands):
+    parser = add_command(commands, "lef", "write the LEF abstract of a cell",
+                         "Write a LEF 5.8 abstract of one cell of a GDS. Every port of the symbol must be "
+                         "labelled on metal in the cell, and becomes a pin on the metal under its label; all "
+                         "other metal becomes obstruction.")
+    parser.add_argument("gds", metavar="GDS", help="layout to read")
+    parser.add_argument("--cell", required=True, metavar="NAME", help="cell to abstract")
+    parser.add_argument("--symbol", required=True, metavar="SYM",
+                        help="xschem symbol whose pins (name and dir) are the ports, in order")
+    parser.add_argument("--power", type=names, default=[], metavar="A,B", help="ports that are USE POWER")
+    parser.add_argument("--ground", type=names, default=[], metavar="A,B", help="ports that are USE GROUND")
+    parser.add_argument("-o", "--output", required=True, metavar="LEF", help="LEF file to write")
+    parser.set_defaults(run=run_lef)
+
+
+def names(text):
+    items = text.split(",")
+    if not all(items):
+        raise argparse.ArgumentTypeError(f"'{text}' is not a comma-separated list of port names")
+    return items
+
+
+def run_lef(arguments):
+    tech = technology.load(arguments.kit)
+    ports = lef.read_ports(arguments.symbol, arguments.power, arguments.ground)
+    layout, cell = lef.read_cell(arguments.gds, arguments.cell)
+
+    # The output path stays out of the header, so that copies written to
+    # different places compare equal.
+    command = ["python -m witrail lef", arguments.gds, "--cell", arguments.cell, "--symbol", arguments.symbol]
+    if arguments.power:
+        command += ["--power", ",".join(arguments.power)]
+    if arguments.ground:
+        command += ["--ground", ",".join(arguments.ground)]
+    header = ["Generated file, do not edit. Made by", f"  {' '.join(command)} -o FILE"]
+    write_text(lef.abstract(tech, layout, cell, ports, header), arguments.output)
+    print(f"{arguments.output}: {cell.name}, {len(ports)} pins")
+
+
+# ------------------------------------------------------------------------------
 #  Program
 # ------------------------------------------------------------------------------
 
-COMMANDS = (add_mos, add_ring, add_check_rings)
+COMMANDS = (add_mos, add_ring, add_check_rings, add_lef)
 
 
 def add_command(commands, name, summary, description):
@@ -266,7 +318,7 @@ def main(argv=None):
     arguments = parser().parse_args(argv)
     try:
         arguments.run(arguments)
-    except (TechError, CommandError) as error:
+    except (TechError, CommandError, lef.LefError) as error:
         print(f"witrail {arguments.command}: error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -84,6 +84,18 @@ Cont and, for ptap, NWell shape inside the opening. It is checked by
 which prints one line per block and exits non-zero when a block is not
 enclosed or when the GDS holds no block. `make check` runs it on wake_ls.
 
+The LEF abstract of a block is written from its GDS and its xschem symbol.
+
+    python -m witrail lef build/gds/wake_drv.gds --cell wake_drv --symbol xschem/wake_drv.sym \
+        --power VDDL,VDDH --ground VSS -o build/lef/wake_drv.lef
+
+Each pin of the symbol takes its direction from the pin's `dir` attribute and
+must be labelled on metal in the cell. Its port is the metal under the label,
+and all other metal becomes obstruction. Pins named by `--power` and
+`--ground` are given USE POWER and USE GROUND, and the others USE SIGNAL.
+A pin with no label, or a label with no metal under it, is an error.
+`make lef` writes the same file, and the committed copy is lef/wake_drv.lef.
+
 ## 4 Layout
 
 | Folder | Contents |
