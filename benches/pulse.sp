@@ -88,6 +88,9 @@ let single = (first_again lt 0) and (second_again lt 0)
 let converted = (out_start lt out_low) and (out_first gt out_high) and (out_before lt out_low) and (out_during gt out_high) and (out_after lt out_low) and single
 print converted
 
+let after_ratio = abs(out_after) / vddh_level
+print after_ratio
+
 * ------------------------------------------------------------------------------
 *  OUT crossings
 * ------------------------------------------------------------------------------

@@ -69,11 +69,16 @@ conditioning_rise  IN rises through VDDL/2 the first time                     no
 conditioning_fall  IN falls through VDDL/2 the first time                     no
 in_rise            IN rises through VDDL/2 the second time                    no
 in_fall            IN falls through VDDL/2 the second time                    no
+out_start          MAX of OUT from 0 to conditioning_rise                     no
 out_first          MAX of OUT from conditioning_rise to conditioning_fall     no
                    + 3 ns
 out_before         MAX of OUT from conditioning_fall + 3 ns to in_rise        no
 out_during         MAX of OUT from in_rise to in_fall + 3 ns                  no
-out_after          MIN of OUT from in_fall + 3 ns to the end of the run       no
+out_after          MAX of OUT from in_fall + 3 ns to the end of the run       no
+first_again        OUT rises through VDDH/2 the second time from 0 to         yes
+                   conditioning_fall + 3 ns
+second_again       OUT rises through VDDH/2 the second time from in_rise to   yes
+                   in_fall + 3 ns
 out_rise           OUT rises through VDDH/2 after in_rise                     yes
 out_fall           OUT falls through VDDH/2 after in_rise                     yes
 out_rise_low       OUT rises through 0.1 VDDH after in_rise                   yes
@@ -106,7 +111,8 @@ converted. For the same reason the before window starts only 3 ns after the
 conditioning pulse falls, so that a slow but legal OUT fall of that pulse is
 not taken for a stuck OUT. A ``meas`` that finds nothing leaves its vector
 untouched, so each OUT crossing is preset to -1 and counts only when it is
-positive.
+positive. first_again and second_again fail in every run that converts,
+because each pulse window must hold exactly one rising crossing.
 
 1.4 Figures
 -----------
@@ -118,8 +124,9 @@ The bench prints the figures in the following table, each as
 ==============  ==========================================================  ==========================
 Figure          Definition                                                  Printed
 ==============  ==========================================================  ==========================
-converted       1 when out_before and out_after lie below 0.1 VDDH and      always
-                out_during above 0.9 VDDH, else 0
+converted       1 when out_start, out_before and out_after lie below        always
+                0.1 VDDH, out_first and out_during exceed 0.9 VDDH, and
+                neither first_again nor second_again is found, else 0
 delay_ns        slower of out_rise - in_rise and out_fall - in_fall         both OUT edges exist
 width_error_ps  magnitude of (out_fall - out_rise) - (in_fall - in_rise)    both OUT edges exist
 edge_ps         slower of the 10 to 90 % rise and the 90 to 10 % fall       both OUT edges and their
@@ -138,6 +145,12 @@ A run in which OUT never rises or never falls in the measured pulse still
 completes. The OUT crossings are the bench's ``may_fail``, and the run
 reports converted = 0 and energy_pj, with no delay, width, edge or agreement
 figure.
+
+OUT must stay low to the end of the run, not only fall once. A cut-off
+mirror node of the shifter that recharges after the pulse could drive the
+latch again and lift OUT after it has fallen, and a MIN over the after window
+would pass such a run (design review, section 5, case S1). The deck on
+stand-in outputs that rise again is tested in ``tests/test_pulse_deck.py``.
 
 1.5 Failed conditioning pulse
 -----------------------------
@@ -168,7 +181,8 @@ Bench  Deck                 Post                                             may
 =====  ===================  ===============================================  ================================
 pulse  benches/pulse.sp     build/venv/bin/python benches/pulse_post.py      out_rise, out_fall, out_rise_low,
                                                                              out_rise_high, out_fall_high,
-                                                                             out_fall_low
+                                                                             out_fall_low, first_again,
+                                                                             second_again
 idle   benches/idle.sp
 =====  ===================  ===============================================  ================================
 

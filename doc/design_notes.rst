@@ -1471,3 +1471,261 @@ kit's DRC (Cnt.b) and the halved pull-downs by the conversion row at
 ss_cold, VDDH 1.08 V and VDDL 0.7 V. On the schematic the halved pull-downs
 still converted (section 4), and the wiring of the layout takes away the
 margin that let them.
+
+8 Hand-over views
+=================
+
+The block is handed over with an xschem symbol, a LEF abstract, a
+behavioural Verilog model and a datasheet, besides the schematic and the
+layout. Each view carries the ports of the symbol in the symbol's order
+(IN OUT VDDL VDDH VSS), and ``tests/test_views.py`` holds the netlist's
+``.subckt`` line, the model's module header and the LEF's pins to it.
+
+8.1 Symbol
+----------
+
+``xschem/wake_drv.sym`` is the symbol that a testbench places. It has no
+parameter that changes the transistor-level block. Its two parameters,
+``rise_ps`` and ``fall_ps``, set the delays of the behavioural model when a
+schematic is netlisted for Verilog, and their defaults equal the model's.
+
+8.2 LEF abstract
+----------------
+
+``python -m witrail lef`` writes the abstract from the GDS and the symbol,
+and ``make lef`` runs it into build/lef. The macro is of class BLOCK, its
+size is the bounding box of the layout (64.97 by 22.66 um), and its origin
+moves the lower left corner of that box to the placement point. Each pin is
+the merged metal under its label. The supply pins are therefore the Metal1
+sides of the rings on which they are labelled, IN and OUT their Metal4
+channel tracks, and all other metal is obstruction. Via cuts are not written.
+The committed copy is lef/wake_drv.lef, and sign-off compares it with the
+rebuilt one ([[rebuilt]]) and checks it against the layout (lef). A GDS
+without labels, a port without a label and a label with no metal under it
+are errors (``tests/test_lef.py``).
+
+8.3 Behavioural model
+---------------------
+
+``verilog/wake_drv.v`` follows IN with a rise and a fall delay while VDDL and
+VDDH are at 1 and VSS is at 0. Any other supply state, and IN at X or Z,
+gives OUT at X, which includes VDDL off, where the block itself holds OUT
+low. Each edge takes its delay from its own delayed copy of the input,
+because Verilator applies only the first value of a ``#(rise, fall)`` delay.
+The defaults come from the measured pulse of the pulse bench on the schematic
+at tt, VDDH 1.2 V and VDDL 0.9 V, as listed in the following table
+(``signoff sim signoff/wake_drv.toml pulse --corner tt --schematic
+--samples 0 --at vdd=1.2 --at vddl=0.9 -j 1``).
+
+=========  =======  =====================================================
+Parameter  Default  Measured, IN at VDDL/2 to OUT at VDDH/2 (ps)
+=========  =======  =====================================================
+RISE_PS    442      441.6 (second pulse), 444.8 (first pulse)
+FALL_PS    482      482.0 (second pulse), 482.0 (first pulse)
+=========  =======  =====================================================
+
+``tests/test_verilog.py`` repeats that run, drives the model through the
+bench's own input sequence, which it reads from the deck, and requires the
+same OUT transitions in the same directions, each within 20 ps. The
+tolerance is less than half of the 40 ps between the two delays, so
+swapped delays fail. ``make verilog-check`` runs the model's own testbench
+for both supplies up, VDDL off, VDDH off, VSS high, VDDL lost during a pulse
+and IN at X. The delays are the schematic's and leave out the wiring.
+
+8.4 Datasheet
+-------------
+
+``benches/datasheet.py`` writes build/datasheet/wake_drv.rst. ``make
+wake_drv`` writes its function, ports and operating conditions and the table
+of limits, and says that no sign-off run backs figures yet. ``make signoff``
+adds the results from build/signoff/wake_drv/report.json and the values of
+that run, with the commit and the command that produced them, and two plots
+made from the run's waveforms and values (``pulse_tt.png`` and
+``corners.png``). A missing or unreadable report fails the target.
+
+10 Crossings
+============
+
+The pulse bench, the block's shortest bench, is run once outside CI at the
+crossings that the specification's ranges allow ("witrail and the gated wake
+driver: architecture", section 7.5). Every run simulates the klayout-pex
+netlist ``build/pex/wake_drv.spice`` without mismatch, through
+``signoff sim signoff/crossings.toml``. That configuration includes the locked
+limits, adds the passive corners and is never signed off. ``make crossings``
+runs ``benches/crossings.py``, which starts one ``signoff sim`` for each
+crossing in its own folder under ``build/characterise/crossings/``, reads its
+``spec/values.csv`` back and holds each figure against the binding rows of
+``signoff/wake_drv.limits.toml`` wherever that row applies. The script exits
+non-zero when a binding figure misses or is missing, or when a run fails.
+
+10.1 Crossings
+--------------
+
+The crossings are listed in the following table. The passive corners carry
+the suffix rbcs (res and cap both bcs) or rwcs (both wcs). The reference rows
+are the same points with typical passives, so that the passive corners and
+the scaled wiring can be read against them. The passive and wiring points
+are taken at VDDL 0.7 V, where the delay row binds and the shifter's input
+devices have the least gate drive.
+
+===============  =======================================  ==========  ========
+Crossing         Corners                                  VDDH (V)    VDDL (V)
+===============  =======================================  ==========  ========
+slow cold        ss_cold, sf_cold                         1.32        0.7
+fast hot         ff_hot, fs_hot                           1.08        0.7
+VDDL above VDDH  tt, ss_cold, ff_hot, sf_cold, fs_cold    1.08        1.2
+reference        ss_cold, ss_hot, ff_cold, ff_hot         1.08, 1.32  0.7
+passives bcs     the four reference corners, suffix rbcs  1.08, 1.32  0.7
+passives wcs     the four reference corners, suffix rwcs  1.08, 1.32  0.7
+wiring x0.8      the four reference corners               1.08, 1.32  0.7
+wiring x1.2      the four reference corners               1.08, 1.32  0.7
+===============  =======================================  ==========  ========
+
+10.2 Passive corners
+--------------------
+
+The res and cap keys of a corner select sections of the kit's
+``cornerRES.lib`` and ``cornerCAP.lib`` (for example res_wcs and cap_wcs),
+which set the sheet resistance of the kit's rsil, rppd and rhigh resistors
+and the capacitance per area of its MIM capacitor. The block holds no kit resistor or capacitor.
+Its 82 devices are all sg13_lv_nmos and sg13_lv_pmos. Its wiring R and C are
+written by klayout-pex from the one ihp-sg13g2 technology that the tool
+carries, and the kit's ``libs.tech/parasitics`` folder holds a single layer
+stack, ``itf/sg13g2_typ.itf``, with no bcs or wcs counterpart. The run decks
+of the passive corners do load res_bcs, res_wcs, cap_bcs and cap_wcs, and
+every figure in their ``values.csv`` equals that of the reference row at the
+same point in every digit. The kit's passive corners therefore do not move
+this block, and the wiring sensitivity of section 10.4 stands in for them.
+
+10.3 Results
+------------
+
+The following table was produced by ``make crossings``, which runs
+``build/venv/bin/python benches/crossings.py --out
+build/characterise/crossings --jobs 2``, on the pulse bench that holds OUT low
+to the end of the run with one rise per pulse in converted. Every binding
+figure is met at all 49 points. Figures in parentheses are printed but bound
+by no row at their point, because energy binds at tt only, delay at VDDL
+0.7 V only, and edge is a stretch row. The 16 passive rows repeat the
+reference rows exactly and are not listed again.
+
+===============  =======  ====  ====  =========  ========  ===========  =======  ========
+Crossing         Corner   VDDH  VDDL  Converted  Delay     Width        Edge     Energy
+                          (V)   (V)              (ns)      error (ps)   (ps)     (pJ)
+===============  =======  ====  ====  =========  ========  ===========  =======  ========
+slow cold        ss_cold  1.32  0.7   1          1.203     36.09        (138.3)  (1.642)
+slow cold        sf_cold  1.32  0.7   1          0.9611    116.8        (123.6)  (1.703)
+fast hot         ff_hot   1.08  0.7   1          0.9586    151.3        (147.5)  (1.169)
+fast hot         fs_hot   1.08  0.7   1          1.198     153.2        (178.3)  (1.133)
+VDDL above VDDH  tt       1.08  1.2   1          (0.9819)  65.86        (165.2)  1.154
+VDDL above VDDH  ss_cold  1.08  1.2   1          (1.232)   38.83        (184.8)  (1.147)
+VDDL above VDDH  ff_hot   1.08  1.2   1          (0.785)   78.53        (147.0)  (1.179)
+VDDL above VDDH  sf_cold  1.08  1.2   1          (0.9603)  54.55        (163.8)  (1.161)
+VDDL above VDDH  fs_cold  1.08  1.2   1          (1.021)   39.36        (169.5)  (1.155)
+reference        ss_cold  1.08  0.7   1          1.548     145.1        (184.7)  (1.101)
+reference        ss_cold  1.32  0.7   1          1.203     36.09        (138.3)  (1.642)
+reference        ss_hot   1.08  0.7   1          1.36      36.54        (194.8)  (1.11)
+reference        ss_hot   1.32  0.7   1          1.08      92.35        (152.6)  (1.685)
+reference        ff_cold  1.08  0.7   1          0.9747    94.81        (140.7)  (1.165)
+reference        ff_cold  1.32  0.7   1          0.7907    124.1        (117.5)  (1.77)
+reference        ff_hot   1.08  0.7   1          0.9586    151.3        (147.5)  (1.169)
+reference        ff_hot   1.32  0.7   1          0.789     161.9        (125.7)  (1.792)
+===============  =======  ====  ====  =========  ========  ===========  =======  ========
+
+The ngspice and numpy measures agree to within 0.0049 ps (delay) and
+0.0089 ps (width) over the 49 runs, against 2 ps for the agreement rows. The
+edge stays above the stretch row's 100 ps everywhere, as in the sign-off.
+
+10.4 Wiring sensitivity
+-----------------------
+
+Because the kit gives no bcs or wcs layer stack, a spread of the wiring is
+assumed instead of taken from the kit. The assumption is that every wiring
+capacitor and every wiring resistor of the extracted netlist moves by the
+same factor, 0.8 or 1.2, together, so that each RC product moves by 0.64 or
+1.44. This is a sensitivity and not a kit corner. The device parameters of
+the netlist (including the diffusion areas and perimeters) are left as
+extracted. ``benches/crossings.py`` writes the two copies to
+``build/characterise/crossings/netlists/`` and selects them with
+``-D netlist=...``. The following table gives the delay and width error of
+those runs, from the same ``make crossings``, next to the reference.
+
+=======  ====  ======  ======  ======  ========  ========  ========
+Corner   VDDH  Delay (ns)              Width error (ps)
+-------  ----  ----------------------  ----------------------------
+\        \(V)  x0.8    x1.0    x1.2    x0.8      x1.0      x1.2
+=======  ====  ======  ======  ======  ========  ========  ========
+ss_cold  1.08  1.413   1.548   1.684   90.9      145.1     192.3
+ss_cold  1.32  1.096   1.203   1.31    14.67     36.09     55.83
+ss_hot   1.08  1.279   1.36    1.433   66.11     36.54     3.25
+ss_hot   1.32  1.016   1.08    1.148   109.9     92.35     77.63
+ff_cold  1.08  0.9256  0.9747  1.027   121       94.81     82.59
+ff_cold  1.32  0.7499  0.7907  0.826   140.2     124.1     105.6
+ff_hot   1.08  0.8911  0.9586  1.012   148.4     151.3     139.6
+ff_hot   1.32  0.7382  0.789   0.8316  160.8     161.9     153.6
+=======  ====  ======  ======  ======  ========  ========  ========
+
+Every point converts and every binding figure is met on both copies. The
+delay moves by at most about 9 % (ss_cold, VDDH 1.08 V) for 20 % of wiring.
+From x0.8 to x1.2 the signed width error (OUT width minus IN width, from the
+OUT and IN crossings in each run's log) falls at every point, by 7.2 ps
+(ff_hot, VDDH 1.32 V) to 101.4 ps (ss_cold, VDDH 1.08 V), so added wiring
+makes the output pulse shorter. The width error therefore grows where OUT is
+already short (ss_cold, -145.1 ps signed at VDDH 1.08 V) and shrinks where it
+is long (ss_hot at VDDH 1.08 V passes through zero to -3.25 ps at x1.2). The
+energy moves by at most 0.041 pJ (ff_cold, VDDH 1.32 V), where no energy row
+applies.
+
+10.5 Mismatch at the width corners
+----------------------------------
+
+The mismatch width row keeps the least margin in the sign-off of section 7.4
+(270.8 ps of 300 ps), so its 40 seeds were run as well at the two width-critical points,
+once on the extracted netlist and once on the x1.2 copy, with
+``signoff sim signoff/crossings.toml pulse -D netlist=NETLIST --corner CORNER
+--at vdd=VDDH --at vddl=0.7 --samples 40 -j 2 --out
+build/characterise/crossings_mc/...``. These runs are not part of
+``make crossings``. The results are given in the following table. Every seed
+converts.
+
+=======  ====  ======  ============  ====  ==========  =============
+Corner   VDDH  Wiring  Width_mc      Seed  Next worst  Seeds above
+         (V)           worst (ps)          (ps, seed)  300 ps
+=======  ====  ======  ============  ====  ==========  =============
+ss_cold  1.08  x1.0    270.77        27    249.68, 21  0 of 40
+ss_cold  1.08  x1.2    350.16        27    305.97, 28  2 of 40
+fs_cold  1.32  x1.0    339.28        11    300.9, 1    2 of 40
+fs_cold  1.32  x1.2    348.11        11    309.46, 1   2 of 40
+=======  ====  ======  ============  ====  ==========  =============
+
+The ss_cold run on the extracted netlist repeats the sign-off's worst seed
+(270.77 ps, seed 27). fs_cold is a corner of the width_mc row since the
+current lock, and on the extracted netlist as it stands that row misses
+there at VDDH 1.32 V and VDDL 0.7 V. Only these two points were run with
+seeds, and the other fs_cold points of the row (VDDH 1.08 V, VDDL 1.2 V) were
+not.
+
+10.6 Misses
+-----------
+
+No crossing of section 10.3 misses a binding row, and the passive corners
+add nothing because they do not reach the block. The misses that were found
+with the seeds of section 10.5 are listed in the following table, with the
+second seed above the limit at 300.9 ps (fs_cold, x1.0) and 305.97 ps
+(ss_cold, x1.2).
+
+=========  =======  ====  ====  ======  ==========  ============  ======================
+Row        Corner   VDDH  VDDL  Wiring  Worst (ps)  Above 300 ps  Kind
+                    (V)   (V)
+=========  =======  ====  ====  ======  ==========  ============  ======================
+width_mc   fs_cold  1.32  0.7   x1.0    339.28      seeds 11, 1   locked row
+width_mc   ss_cold  1.08  0.7   x1.2    350.16      seeds 27, 28  sensitivity, not a kit
+                                                                  corner
+=========  =======  ====  ====  ======  ==========  ============  ======================
+
+The first is the sign-off's own miss of the locked width_mc row at fs_cold,
+which ``signoff run signoff/wake_drv.toml`` reports with the same figure and
+which stands in ``signoff/pending``. The second shows that the width margin
+under mismatch at ss_cold does not survive a 20 % wiring increase, and it is
+listed as ``witrail:miss:crossings_wiring_width_mc``. The circuit was not
+changed for either.

@@ -173,10 +173,10 @@ table.
 | No. | Failing case                               | Severity | Fix, or reason for none                    | Covered by                                 |
 +=====+============================================+==========+============================================+============================================+
 | S1  | converted took the MIN of OUT after the    | high     | The pulse bench takes the MAX of OUT from  | ``tests/test_pulse_deck.py`` (the deck on  |
-|     | measured pulse. An OUT that falls and then |          | 3 ns after IN falls to the end of the run, |  stand-in outputs that rise again);        |
+|     | measured pulse. An OUT that falls and then |          | 3 ns after IN falls to the end of the run, | stand-in outputs that rise again);         |
 |     | rises again, when a cut-off mirror node of |          | requires OUT low before each pulse, and    | ``tests/test_waves.py``; the rows          |
-|     | candidate B recharges, still read as       |          | fails a pulse window with a second rising  | conversion and conversion_mc               |
-|     | converted.                                 |          | crossing of VDDH/2. The numpy measurement  |                                            |
+|     | candidate B recharges, still read as       |          | fails a pulse window with a second rising  | conversion, conversion_mc and the own row  |
+|     | converted.                                 |          | crossing of VDDH/2. The numpy measurement  | after_pulse of ``signoff/wake_drv.toml``   |
 |     |                                            |          | follows the same rule. On the extracted    |                                            |
 |     |                                            |          | block no point rises again.                |                                            |
 +-----+--------------------------------------------+----------+--------------------------------------------+--------------------------------------------+

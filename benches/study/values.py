@@ -92,7 +92,7 @@ def grid(corners, vdds, vddls, samples=0):
             for sample in range(samples + 1)]
 
 
-def parse_where(text, samples=True):
+def parse_where(text, samples=True, corners=CORNERS):
     """Point of a values.csv 'where' such as 'ss_cold vdd=1.08 vddl=0.7 sample 3'."""
     parts = text.split()
     sample = 0
@@ -107,7 +107,7 @@ def parse_where(text, samples=True):
         if not equals or name in settings:
             raise StudyError(f"cannot read the point {text!r}")
         settings[name] = value
-    if not parts or parts[0] not in CORNERS or set(settings) != {"vdd", "vddl"}:
+    if not parts or parts[0] not in corners or set(settings) != {"vdd", "vddl"}:
         raise StudyError(f"cannot read the point {text!r}")
     try:
         return Point(parts[0], float(settings["vdd"]), float(settings["vddl"]), sample)
@@ -115,14 +115,14 @@ def parse_where(text, samples=True):
         raise StudyError(f"cannot read the point {text!r}") from None
 
 
-def collect(rows, row_figures, samples=True):
+def collect(rows, row_figures, samples=True, corners=CORNERS):
     """Figures by point from values.csv rows; two rows of one figure must agree."""
     found = {}
     for row in rows:
         if row["row"] not in row_figures:
             raise StudyError(f"values.csv holds the unknown row {row['row']!r}")
         figure = row_figures[row["row"]]
-        figures = found.setdefault(parse_where(row["where"], samples), {})
+        figures = found.setdefault(parse_where(row["where"], samples, corners), {})
         if figure in figures and figures[figure] != row["value"]:
             raise StudyError(f"{figure} at {row['where']} is given as {figures[figure]:g} "
                              f"and {row['value']:g}")
