@@ -23,6 +23,7 @@ include make/datasheet.mk
 include make/characterise.mk
 -include make/power.mk
 -include make/crossings.mk
+-include make/netcap.mk
 -include make/study.mk
 -include make/tradeoff.mk
 
