@@ -21,9 +21,9 @@ include make/lef.mk
 include make/verilog.mk
 include make/datasheet.mk
 include make/characterise.mk
--include make/power.mk
--include make/crossings.mk
--include make/netcap.mk
+include make/power.mk
+include make/crossings.mk
+include make/netcap.mk
 -include make/study.mk
 -include make/tradeoff.mk
 

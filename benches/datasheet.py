@@ -547,11 +547,14 @@ def conditions_section(limits):
                 f"{corner_text} VDDL may lie above VDDH within these ranges. OUT is loaded by the "
                 "capacitor alone, and the supplies are ideal sources outside the block.", 78) + [""]
             + textwrap.wrap(
-                "Power sequencing is not covered by sign-off. With VDDL off and IN low, OUT stays below "
-                "0.1 VDDH while VDDH ramps up over 1 us or longer, and a faster VDDH ramp can lift it "
-                "for a short time (``make ls-ramp``, wake_drv design notes, section 6.7). After "
-                "a loss of VDDL while IN is high, OUT can stay high for up to about 1.7 ms before it is "
-                "released (``make vddl-loss``, section 6.3). These figures are from the schematic.",
+                "Power sequencing is not covered by sign-off. While VDDH ramps up over 10 us, in "
+                "either order of the supplies, OUT stays below 0.12 V but reaches 0.22 VDDH at tt and "
+                "0.18 VDDH at ss_cold before the shifter's latch resolves, against the 0.1 VDDH that "
+                "the design requires (``make power-states`` on the extracted netlist over 40 seeds, "
+                "wake_drv design notes, section 9). The first pulse after power-up converts at every "
+                "point run, and its width error reaches 395 ps at ss_cold. After a loss of VDDL while "
+                "IN is high, OUT can stay high for up to about 1.7 ms before it is released "
+                "(``make vddl-loss``, section 6.3, on the schematic).",
                 78, break_on_hyphens=False) + [""])
 
 

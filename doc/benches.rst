@@ -388,3 +388,21 @@ the conditioning pulse would give 0.35 and 0.45 ns. The post script is run on
 hand-made run folders, and a missing or garbled raw file, a raw file with
 one IN pulse, a missing log or measure, a ``meas`` crossing taken from the
 conditioning pulse, and each disagreement of section 1.7 must make it fail.
+
+7 Other benches
+===============
+
+The benches below run outside the locked rows. Each is described with its
+results in the design notes, and the following table lists where.
+
+==================  ===============================  ==========================================
+Deck                Configuration                    Description
+==================  ===============================  ==========================================
+benches/power.sp    signoff/power.toml               VDDH power-up in either supply order and
+                                                     the first pulse after it (design notes,
+                                                     section 9)
+benches/pulse.sp    signoff/crossings.toml           the pulse bench at the crossings of the
+                                                     ranges (design notes, section 10)
+benches/ir.sp       a copy of signoff/wake_drv.toml  IR drop of the final stage at ff_cold,
+                    until the compact layout lands   VDDH 1.32 V (``benches/ir_post.py``)
+==================  ===============================  ==========================================

@@ -1543,6 +1543,270 @@ that run, with the commit and the command that produced them, and two plots
 made from the run's waveforms and values (``pulse_tt.png`` and
 ``corners.png``). A missing or unreadable report fails the target.
 
+9 Power states
+==============
+
+The receiver brings up VDDH and VDDL in either order. While VDDL is at 0 V,
+IN and INB are both low, and OUT must stay below 0.1 VDDH for every VDDH from
+0 to 1.32 V, because OUT high would hold the LNA on ("witrail and the gated
+wake driver: architecture", section 3.4). In ``wake_lsb`` the VDDL-loss reset
+of section 6 holds QB high in that state, and MNLW then holds the shifter's
+output low. The testbench ``benches/power.sp`` ramps VDDH with VDDL off or
+already up, brings VDDL up where it is off, and then applies the first pulse.
+It runs on the extracted netlist through ``signoff sim signoff/power.toml``,
+a configuration that is never signed off, and ``benches/power_states.py``
+(``make power-states``) judges its figures.
+
+9.1 Testbench
+-------------
+
+The deck parameter vddl_first selects the order. Both orders keep one
+timeline, listed in the following table, so the first pulse always starts at
+24 us. OUT is loaded by cload (500 fF), and IN is a 2 ns pulse from 0 V to
+VDDL with edges of tin, as on the pulse bench.
+
+==============  ===============  ===================  ===================  ======================
+Time (us)       VDDH             VDDL, vddl_first 0   VDDL, vddl_first 1   IN
+==============  ===============  ===================  ===================  ======================
+0 to 10         0 V to vdd       0 V                  vddl                 0 V
+10 to 20        vdd              0 V                  vddl                 0 V
+20 to 21        vdd              0 V to vddl          vddl                 0 V
+21 to 24        vdd              vddl                 vddl                 0 V
+24 to 24.01     vdd              vddl                 vddl                 first pulse
+==============  ===============  ===================  ===================  ======================
+
+With vddl_first at 0, the deck also sweeps VDDH in DC from 0 V up to vdd with
+VDDL and IN at 0 V, each point starting from the one below.
+
+The shifter's inner nodes drift on currents of fA to pA for 24 us before the
+first pulse, and that drift sets the delay of its set path. At ngspice's
+default tolerances the width error of ss_cold seed 30 (VDDH 1.08 V, VDDL
+0.7 V) read 300.5 ps, against 323.7 ps with Gear integration, reltol 1e-4,
+abstol 1e-16 A and chgtol 1e-17 C, and 323.7 ps with reltol 1e-5. The
+transient therefore runs with the tighter set, as the VDDL-loss runs of
+section 6.2 do, and with a largest step of 20 ns. A 2 ns step changed that
+width error by 0.03 ps. The DC sweep runs at the default tolerances, because
+the tighter set stalls it. The pulse bench has a history of 19 ns only, and
+its width error at ss_cold seed 27 (VDDH 1.08 V, VDDL 0.7 V) moved by
+0.24 ps between the two sets, in a run of that seed's deck by hand.
+
+One run took 9.9 s of ngspice on one core (ss_cold, VDDH 1.32 V, VDDL 1.2 V,
+seed 15, VDDH first), and the whole command of section 9.4 took 78 minutes
+on two cores.
+
+9.2 Floor
+---------
+
+OUT/VDDH is judged only where VDDH is above 0.2 V. Below that, OUT cannot
+exceed 0.2 V, which is at least 0.15 V under the threshold of the kit's
+thin-oxide NMOS at every corner run, as listed in the following table, so no
+switch gate is turned on. The thresholds come from a DC sweep of one
+sg13_lv_nmos of 1.0/0.13 um at VDS 50 mV, taken at 100 nA times W/L.
+
+=======  ===============
+Corner   Threshold (V)
+=======  ===============
+tt       0.452
+ss_cold  0.550
+ff_hot   0.350
+=======  ===============
+
+The floor decides the ff_hot verdict. At ff_hot the latch resolves by
+VDDH 0.2 V, and below it OUT reaches 0.52 VDDH (56 mV at VDDH 0.12 V, nominal,
+VDDH 1.08 V). Every run therefore also gives the largest OUT in volts over
+the whole ramp and hold.
+
+9.3 Figures
+-----------
+
+The bench prints the figures in the following table. A figure whose measure
+fails is left out of the run, and ``power_states.py`` fails on any figure
+that is missing or not a finite number.
+
+====================  ====================================================  ============
+Figure                Definition                                            Limit
+====================  ====================================================  ============
+off_ratio             largest OUT/VDDH from 0 to 20 us, VDDH above 0.2 V,   0.1 max
+                      VDDL at 0 V
+off_ratio_dc          largest OUT/VDDH of the DC sweep, VDDH above 0.2 V    0.1 max
+off_max_v             largest OUT from 0 to 20 us, in volts                 none
+release_ns            start of the VDDL ramp to LOSTB rising through        before pulse
+                      VDDH/2, left out if that comes after the pulse
+first_converted       1 when OUT stays below 0.1 VDDH from 10 us to IN      1 min
+                      rising, exceeds 0.9 VDDH up to 3 ns after IN falls,
+                      stays below 0.1 VDDH from then to the end, and rises
+                      through VDDH/2 once
+first_delay_ns        slower of IN VDDL/2 to OUT VDDH/2, rising and         3 max
+                      falling
+first_width_error_ps  OUT width at VDDH/2 less IN width at VDDL/2,          300 max
+                      magnitude
+up_max_ratio          off_ratio with VDDL up from the start                 0.1 max
+up_max_v              off_max_v with VDDL up from the start                 none
+up_converted          first_converted with VDDL up from the start           1 min
+up_delay_ns           first_delay_ns with VDDL up from the start            3 max
+up_width_error_ps     first_width_error_ps with VDDL up from the start      300 max
+====================  ====================================================  ============
+
+The ratio limit is that of architecture section 3.4. The conversion, delay
+and width limits are read from the conversion, delay and width rows of the
+specification. Each edge is measured as a TRIG and TARG difference, because
+a ``meas`` result at 24 us keeps only about 10 ps.
+
+9.4 Results
+-----------
+
+The following figures were produced by
+``build/venv/bin/python benches/power_states.py --jobs 2``, which ran
+``signoff sim signoff/power.toml power --corner tt,ss_cold,ff_hot --samples 40
+--at vdd=1.08,1.32 --at vddl=0.7,1.2 -j 2 --out build/characterise/power/runs``
+on ``build/pex/wake_drv.spice`` (extracted 2026-12-21 00:17). Each corner
+holds 164 points, the nominal run and seeds 1 to 40 at VDDH 1.08 and 1.32 V
+and VDDL 0.7 and 1.2 V. The worst of each figure per corner is listed in the
+following table, with the count of points that miss over all three corners.
+
+====================  ========  ========  ========  ============  ===========
+Figure                tt        ss_cold   ff_hot    Limit         Misses
+====================  ========  ========  ========  ============  ===========
+off_ratio             0.2157    0.1792    0.01625   0.1 max       328 of 492
+off_ratio_dc          0.003427  0.001176  0.01408   0.1 max       0 of 492
+off_max_v (V)         0.06958   0.1135    0.06558   none
+release_ns            657.4     843.0     503.7     before pulse
+first_converted       1         1         1         1 min         0 of 492
+first_delay_ns        1.217     1.798     0.9975    3 max         0 of 492
+first_width_error_ps  186.2     394.7     199.6     300 max       9 of 492
+up_max_ratio          0.2138    0.1732    0.01625   0.1 max       328 of 492
+up_max_v (V)          0.06852   0.1080    0.06546   none
+up_converted          1         1         1         1 min         0 of 492
+up_delay_ns           1.218     1.783     0.9975    3 max         0 of 492
+up_width_error_ps     191.4     376.0     199.5     300 max       7 of 492
+====================  ========  ========  ========  ============  ===========
+
+The points of the overall worst figures are listed in the following table.
+
+====================  ========  ======================================
+Figure                Worst     Where (VDDH, VDDL)
+====================  ========  ======================================
+off_ratio             0.2157    tt, 1.08 V, 0.7 V, seed 17
+off_max_v             0.1135 V  ss_cold, 1.32 V, 0.7 V, seed 7
+first_delay_ns        1.798     ss_cold, 1.08 V, 0.7 V, seed 27
+first_width_error_ps  394.7     ss_cold, 1.08 V, 0.7 V, seed 27
+up_max_ratio          0.2138    tt, 1.08 V, 0.7 V, seed 17
+up_width_error_ps     376.0     ss_cold, 1.08 V, 0.7 V, seed 27
+====================  ========  ======================================
+
+The VDDL-loss reset lets go 178 to 843 ns after VDDL starts to rise, so
+LOSTB is high at least 3.1 us before the first pulse at every point. The
+first pulse converts at every point in both orders.
+
+9.5 OUT while VDDH comes up
+---------------------------
+
+Before the shifter's latch resolves, its nodes sit at fractions of VDDH set
+by capacitive division (LS and QB near 0.33 VDDH), the chain's nodes lie near
+mid-rail, and OUT follows at 0.05 to 0.2 VDDH. In the waveforms of the
+nominal runs at VDDH 1.08 V with VDDH first, QB passes 0.9 VDDH at VDDH
+0.31 V at tt, 0.64 V at ss_cold and 0.10 V at ff_hot, and OUT is below
+0.02 VDDH by 0.40 V, 0.70 V and 0.20 V. The largest OUT/VDDH lies just below
+the point where QB resolves, so it falls above the floor at tt and ss_cold
+and below it at ff_hot. The order of the supplies changes the worst ratios
+by less than 0.01.
+
+The DC sweep holds OUT below 0.015 VDDH, because each point settles fully.
+The transient does not reach that state in time, as the following table
+shows for the nominal runs at VDDH 1.08 V and VDDL 0.7 V. The 100 us and
+1 ms rows were made by ``signoff sim signoff/power.toml power --corner
+tt,ss_cold,ff_hot --samples 0 --at vdd=1.08 --at vddl=0.7 -j 2``, with
+``--at t_ramp=100u --at t_vddl_on=200u --at t_pulse=204u --at t_max=200n``
+and with ``--at t_ramp=1m --at t_vddl_on=2m --at t_pulse=2.004m --at
+t_max=2u``.
+
+==========  ========  ========  ========
+VDDH ramp   tt        ss_cold   ff_hot
+==========  ========  ========  ========
+10 us       0.1967    0.1547    0.01419
+100 us      0.0782    0.1615    0.01232
+1 ms        0.0032    0.1695    0.01178
+DC sweep    0.0029    0.0010    0.01223
+==========  ========  ========  ========
+
+In these runs a ramp of 100 us or slower meets 0.1 VDDH at tt. At ss_cold
+the subthreshold currents below VDDH 0.6 V are too small to bring the inner
+nodes to their DC state within 1 ms, and the figure does not improve with
+slower ramps. The largest OUT over every
+run is 0.114 V.
+
+9.6 First pulse
+---------------
+
+The width error misses only at ss_cold, VDDH 1.08 V and VDDL 0.7 V, on 9 of
+the 41 runs with VDDH first and 7 with VDDL first. The OUT pulse comes out
+short, because the set path is slow after a long idle. At the same point
+the nominal width error is 237.9 ps (VDDH first) and 223.4 ps (VDDL first).
+On the pulse bench, which measures a second pulse 10 ns after the first,
+seed 27 gives 270.8 ps (section 7.4), and 271.0 ps with the tolerances of
+section 9.1.
+
+The width error grows with the idle time ahead of the first pulse. The
+following table was made at seed 27, VDDH first, by running ngspice on that
+run's deck with t_pulse changed (t_max 200n for the 2 ms run). The last row
+is the first pulse of the pulse bench at the same seed, which starts from the
+operating point, taken with numpy from its waveform.
+
+========================  ===================
+First pulse               Width error (ps)
+========================  ===================
+21.5 us                   394.4
+24 us                     394.7
+60 us                     399.4
+200 us                    411.6
+2 ms                      436.4
+from the operating point  442.0
+========================  ===================
+
+The same shortfall therefore applies to the first pulse after any long idle
+with both supplies up, which the pulse bench's conditioning pulse takes and
+does not measure.
+
+9.7 Misses
+----------
+
+The following cases miss and are named for ``signoff/pending``. Each is run
+by ``make power-states``, whose exit status is 1 while they stand.
+
+=========================================  ===================================================
+Row                                        Case and worst figure
+=========================================  ===================================================
+``witrail:miss:power_up_vddl_off``         With VDDL at 0 V and VDDH ramped over 10 us, OUT
+                                           reaches 0.2157 VDDH (tt, 1.08 V, seed 17) and
+                                           0.1792 VDDH at ss_cold (1.08 V, seed 7). All 328
+                                           tt and ss_cold points miss, and ff_hot stays at
+                                           0.0163 or less.
+``witrail:miss:power_up_vddl_on``          With VDDL up and VDDH ramped over 10 us, OUT
+                                           reaches 0.2138 VDDH (tt, 1.08 V, VDDL 0.7 V,
+                                           seed 17) and 0.1732 VDDH at ss_cold. All 328 tt
+                                           and ss_cold points miss.
+``witrail:miss:first_pulse_width``         The first pulse after power-up at ss_cold, VDDH
+                                           1.08 V and VDDL 0.7 V has a width error of
+                                           394.7 ps (seed 27, VDDH first) and 376.0 ps (VDDL
+                                           first). 16 of the 82 runs exceed 300 ps, and seed
+                                           27 reaches 436.4 ps after 2 ms of idle.
+=========================================  ===================================================
+
+The pending row ``witrail:miss:power_up_fast_ramp`` states that ramps of
+1 us and slower stay below 0.1 VDDH. That was judged on ``wake_lsb`` alone
+above VDDH 0.66 V. On the extracted ``wake_drv`` with the floor of 0.2 V,
+ss_cold misses on ramps up to 1 ms (section 9.5).
+
+9.8 Limitations
+---------------
+
+The ramps are linear, the first pulse comes 3 us after VDDL has arrived, and
+only the first pulse is measured. The VDDL ramp is 1 us only. The DC sweep
+runs upwards only, and at ss_cold it lands in a state that the transient does
+not reach within 1 ms, so it does not stand for a slow power-up there. The
+thresholds of section 9.2 are of one device size at VDS 50 mV. The script's
+checks are covered by ``tests/test_power_states.py``.
+
 10 Crossings
 ============
 

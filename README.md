@@ -13,8 +13,8 @@ Two commands do all set-up on a fresh machine, from the project's root.
 
 | Command        | Does |
 |----------------|------|
-| `make wake_drv` | creates the Python environment in build/venv, draws every layout into build/gds and netlists every schematic into build/netlist |
-| `make check`    | runs the main job, the project's tests (pytest) and then `make signoff` |
+| `make wake_drv` | creates the Python environment in build/venv, draws every layout into build/gds, netlists every schematic into build/netlist, writes the LEF abstract into build/lef and the datasheet's static sections into build/datasheet |
+| `make check`    | runs the main job, the project's tests (pytest and the Verilog model's own testbench) and then `make signoff`, which renders the datasheet's figures from the sign-off report |
 
 CI runs `bash .ci/run`, which installs what is missing and calls `make check`.
 Design runs outside CI are listed in the following table. Their figures are
@@ -32,6 +32,10 @@ in doc/design_notes.rst, and the benches are described in doc/benches.rst.
 | `make ls-power-b`, `make ls-ramp` | candidate B with VDDL off, and VDDH ramps from 0 V |
 | `make vddl-loss`  | the kept shifter when VDDL is lost during a pulse |
 | `make corners`    | every row at every locked corner on the extracted netlist |
+| `make crossings`  | the pulse bench at the crossings of the ranges, on the extracted netlist |
+| `make power-states` | VDDH power-up with VDDL off and the first pulse after it, over 40 seeds |
+| `make shifter-nets`, `make width-stats` | the shifter's extracted net capacitances, and the width error on a fresh draw of 40 seeds |
+| `make verilog-check` | the behavioural model's own testbench in Icarus Verilog |
 | `make mc`         | 100 mismatch seeds at tt and ss_cold (`MC_SAMPLES=N` for more) |
 | `signoff sim signoff/wake_drv.toml pulse --corner tt --schematic` | one bench at one corner |
 
@@ -48,6 +52,7 @@ The project needs the following tools on the machine.
 
 | Tool | Used for |
 |------|----------|
+| Icarus Verilog (`iverilog`, `vvp`) | the behavioural model's tests |
 | `signoff` | the project's sign-off: the kit's DRC, LVS, extraction and the specification table |
 | KLayout (klayout.db, `klayout -zz`) | drawing, and the XOR against the kit's PCells |
 | xschem | schematics and netlists |
