@@ -41,8 +41,8 @@ $(GDS)/sample_nmos.gds: layout/primitives.py $(wildcard witrail/*.py) | $(VENV)
 $(GDS)/wake_ls.gds: layout/wake_ls.py $(wildcard witrail/*.py) | $(VENV)
 	$(PY) layout/wake_ls.py -o $@
 
-$(GDS)/wake_drv.gds: layout/wake_drv.py $(NETLIST_DIR)/wake_drv.spice $(wildcard witrail/*.py) | $(VENV)
-	$(PY) layout/wake_drv.py --netlist $(NETLIST_DIR)/wake_drv.spice -o $@
+$(GDS)/wake_drv.gds: layout/block.py layout/wake_drv.py $(NETLIST_DIR)/wake_drv.spice $(wildcard witrail/*.py) | $(VENV)
+	$(PY) layout/block.py wake_drv --netlist $(NETLIST_DIR)/wake_drv.spice -o $@
 
 # ------------------------------------------------------------------------------
 #  Environment

@@ -550,8 +550,8 @@ def conditions_section(limits):
                 "Power sequencing is not covered by sign-off. While VDDH ramps up over 10 us, in "
                 "either order of the supplies, OUT stays below 0.12 V but reaches 0.22 VDDH at tt and "
                 "0.18 VDDH at ss_cold before the shifter's latch resolves, against the 0.1 VDDH that "
-                "the design requires (``make power-states`` on the extracted netlist over 40 seeds, "
-                "wake_drv design notes, section 9). The first pulse after power-up converts at every "
+                "the design requires (``make power-states`` over 40 seeds on the extracted netlist of "
+                "the first layout, wake_drv design notes, section 9). The first pulse after power-up converts at every "
                 "point run, and its width error reaches 395 ps at ss_cold. After a loss of VDDL while "
                 "IN is high, OUT can stay high for up to about 1.7 ms before it is released "
                 "(``make vddl-loss``, section 6.3, on the schematic).",

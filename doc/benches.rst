@@ -392,8 +392,8 @@ conditioning pulse, and each disagreement of section 1.7 must make it fail.
 7 Other benches
 ===============
 
-The benches below run outside the locked rows. Each is described with its
-results in the design notes, and the following table lists where.
+The benches below serve no locked row. Each is described with its results
+in the design notes, and the following table lists where.
 
 ==================  ===============================  ==========================================
 Deck                Configuration                    Description
@@ -403,6 +403,7 @@ benches/power.sp    signoff/power.toml               VDDH power-up in either sup
                                                      section 9)
 benches/pulse.sp    signoff/crossings.toml           the pulse bench at the crossings of the
                                                      ranges (design notes, section 10)
-benches/ir.sp       a copy of signoff/wake_drv.toml  IR drop of the final stage at ff_cold,
-                    until the compact layout lands   VDDH 1.32 V (``benches/ir_post.py``)
+benches/ir.sp       signoff/wake_drv.toml            IR drop of the final stage at ff_cold,
+                                                     VDDH 1.32 V, for the own row ir_drop
+                                                     (design notes, section 12)
 ==================  ===============================  ==========================================

@@ -185,3 +185,22 @@ table.
 |     | nodes start where an earlier pulse left    |          | measured one, at every corner and seed,    | (``witrail:design:first_pulse``)           |
 |     | them.                                      |          | and it must convert too.                   |                                            |
 +-----+--------------------------------------------+----------+--------------------------------------------+--------------------------------------------+
+
+6 Third round
+=============
+
+The landed block was examined again with short simulations, and the next
+release's plan by reading ("Design review of the plan", third round). The
+findings that the project has answered so far are listed in the following
+table.
+
++-----+--------------------------------------------+----------+--------------------------------------------+--------------------------------------------+
+| No. | Failing case                               | Severity | Fix, or reason for none                    | Covered by                                 |
++=====+============================================+==========+============================================+============================================+
+| T2  | Final stage at ff_cold, VDDH 1.32 V. Its   | high     | The compact layout (design notes, section  | the own row ir_drop of                     |
+|     | 8 mA peak ran through the rings' 0.3 um    |          | 11) gives the final stage straps on Metal2 | ``signoff/wake_drv.toml`` (at most 20 mV,  |
+|     | Metal1 and single vias, MN4's sources      |          | to Metal5 with via arrays, pins beside it, | 17.3 mV on the compact layout); the edge   |
+|     | bounced 120 mV, and the layout added 40 ps |          | and the driver's ground apart from the     | stretch row and the 15 % comparison in     |
+|     | to the edge. The own IR-drop bench found   |          | substrate ring.                            | the design notes, section 11.5             |
+|     | 299.5 mV from OUT to the PMOS drains.      |          |                                            |                                            |
++-----+--------------------------------------------+----------+--------------------------------------------+--------------------------------------------+

@@ -1,63 +1,101 @@
 # ==============================================================================
-#  wake_drv.py   layout of the whole gated wake driver
+#  wake_drv.py   floorplan of the gated wake driver
 # ==============================================================================
 
-import argparse
-import sys
-from pathlib import Path
+# Device sizes and nets come from the schematic netlist, and this file says
+# where each device goes. The block is drawn by layout/block.py wake_drv.
 
-import klayout.db as db
-
-sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-
-from witrail import rows
-from witrail import tech as technology
-from witrail.cli import write_gds
-from witrail.netlist import NetlistError, flatten
-
-# Device sizes and wiring come from the schematic netlist, so that the layout
-# follows every schematic change; placement is decided here.
 CELL = "wake_drv"
 
+# ------------------------------------------------------------------------------
+#  Rows
+# ------------------------------------------------------------------------------
 
-def groups(devices):
-    """Row or well of each device: NMOS in the row, PMOS in the well of its bulk."""
-    table = []
-    for device in devices:
-        if device.model == "sg13_lv_nmos":
-            if device.bulk != "VSS":
-                raise NetlistError(f"{device.name}: NMOS bulk on {device.bulk}, not VSS")
-            group = "nmos"
-        else:
-            wells = {supply: well for well, supply in rows.WELLS.items()}
-            if device.bulk not in wells:
-                raise NetlistError(f"{device.name}: PMOS bulk on {device.bulk}, not on a well supply")
-            group = wells[device.bulk]
-        table.append((device.name, device.model, device.w, device.l, device.nf,
-                      device.drain, device.gate, device.source, group))
-    return table
+# Each row runs left to right. A tuple is one stack, whose devices share
+# diffusion in the order given, and a number is extra space in um.
+NMOS = [
+    ("1_MNI",),
+    ("1_MNVS",),
+    ("1_MNVG",),
+    ("1_MNVI",),
+    ("1_MNS", "1_MNSC"),
+    0.1,
+    ("1_MNR", "1_MNRC"),
+    0.1,
+    ("1_MNBD", "1_MNLB"),
+    0.1,
+    ("1_MNLW",),
+    0.1,
+    ("1_MNLQ", "1_MNQD"),
+    ("2_MN1", "2_MN2"),
+    0.1,
+    ("2_MN3",),
+    ("2_MN4",),
+]
 
+# n-wells left to right, each with its supply, above the channel
+WELLS = [
+    ("VDDL", [
+        ("1_MPI",),
+    ]),
+    ("VDDH", [
+        ("1_MPVP",),
+        ("1_MPVI",),
+        ("1_MPQV",),
+        ("1_MPS2", "1_MPS1"),
+        0.1,
+        ("1_MPSR",),
+        ("1_MPR2", "1_MPR1"),
+        0.1,
+        ("1_MPRR",),
+        ("1_MPLB",),
+        ("1_MPLQ",),
+        ("2_MP1", "2_MP2"),
+        ("2_MP3",),
+        ("2_MP4",),
+    ]),
+]
 
-def draw(tech, layout, netlist):
-    ports, devices = flatten(Path(netlist).read_text(), CELL)
-    table = groups(devices)
-    signals = sorted({net for row in table for net in row[5:8]} - rows.SUPPLIES)
-    return rows.draw(tech, layout, CELL, table, signals, ports)
+# ------------------------------------------------------------------------------
+#  Final stage and supplies
+# ------------------------------------------------------------------------------
 
+# devices drawn with via columns, supply straps and the output plate, with
+# their stacks starting at the same x
+FINAL = ["2_MN4", "2_MP4"]
+ALIGN = [("2_MN4", "2_MP4")]
 
-def main():
-    parser = argparse.ArgumentParser(description="Draw the wake_drv block from its schematic netlist.")
-    parser.add_argument("--netlist", default="build/netlist/wake_drv.spice", help="schematic netlist")
-    parser.add_argument("-o", "--out", default="build/gds/wake_drv.gds", help="output GDS")
-    arguments = parser.parse_args()
-    tech = technology.load()
-    layout = db.Layout()
-    layout.dbu = tech.dbu
-    top = draw(tech, layout, arguments.netlist)
-    write_gds(layout, Path(arguments.out))
-    box = top.bbox()
-    print(f"{CELL}: {box.width() * tech.dbu:.2f} x {box.height() * tech.dbu:.2f} um")
+# driver chain: its supplies run on the final stage's straps, and its NMOS
+# sources keep apart from the ring
+DRIVER = ["2_MN1", "2_MN2", "2_MN3", "2_MN4", "2_MP1", "2_MP2", "2_MP3", "2_MP4"]
 
+# well supplies used on gates, fed from the source strips of these devices
+FEEDS = {"VDDH": "1_MPVP", "VDDL": "1_MPI"}
 
-if __name__ == "__main__":
-    main()
+# metal levels of the supply straps and of the output plate, and the vias
+# per strip in each column of the final stage
+STRAPS      = (2, 3, 4, 5)
+PLATE       = (4, 5)
+COLUMN_VIAS = 4
+
+# space between stacks, and depth of the driver's ground below the row (um)
+SPACE = 0.5
+DROP  = 0.8
+
+# ------------------------------------------------------------------------------
+#  Tracks and pins
+# ------------------------------------------------------------------------------
+
+# nets whose lanes take more than one riser, for a lower resistance
+RISERS = {"2_S3": 3}
+
+# complementary nets that never take neighbouring tracks
+APART = [("LS", "1_QB"), ("IN", "1_INB"), ("1_DS", "1_DR")]
+
+PINS = {
+    "IN":   "track",
+    "OUT":  "plate",
+    "VDDL": "rail",
+    "VDDH": "strap",
+    "VSS":  "strap",
+}

@@ -306,3 +306,24 @@ class Channel:
             track = self.tracks[net]
             wire(self.cell, self.tech, "Metal4", [(min(xs), track), (max(xs), track)], width)
         return ends
+
+
+# ------------------------------------------------------------------------------
+#  Via arrays
+# ------------------------------------------------------------------------------
+
+def via_fill(cell, tech, level, box):
+    """Vias between Metal(level) and Metal(level + 1) filling box, the cut area.
+
+    An array of more than three cuts both ways takes the wider array
+    spacing. The metals that enclose the cuts are the caller's.
+    """
+    prefix = "V1" if level == 1 else "Vn"
+    name = f"Via{level}"
+    size = tech.units(tech.rule(f"{prefix}_a"))
+    space = tech.units(tech.rule(f"{prefix}_b"))
+    count = int(tech.rule(f"{prefix}_b1_nr"))
+    columns = (box.width() + space) // (size + space)
+    rows = (box.height() + space) // (size + space)
+    wide = f"{prefix}_b1" if min(columns, rows) > count else f"{prefix}_b"
+    return cut_fill(cell, tech, name, box, f"{prefix}_a", wide)

@@ -128,7 +128,7 @@ C {lab_pin.sym} 500 0 3 0 {name=l17 sig_type=std_logic lab=S3}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -60 0 0 {name=MP4
 l=0.13u
 w=48.0u
-ng=24
+ng=12
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
