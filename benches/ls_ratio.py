@@ -40,13 +40,17 @@ class Probe:
 # Candidate A: MN2 with its gate at VDDL (IN low, so INB = VDDL) against MP2
 # with its gate held at ground. Candidate B: the set half with IN at VDDL
 # delivers its mirror current through MPS2 against the latch pull-downs,
-# with QB held at VDDH as at the start of a set. OUT sits at VDDH/2 in both.
+# with QB held at VDDH as at the start of a set. The drain net of the driving
+# device sits at VDDH/2: OUT in both, or the latch node where a cell drives
+# OUT from QB through an inverter.
+DRIVE_DRAIN = "@drive"
+
 PROBES = {
-    "wake_ls":   Probe("wake_ls", False, (("OUT", "vdd/2"), ("DIO", "0")),
+    "wake_ls":   Probe("wake_ls", False, ((DRIVE_DRAIN, "vdd/2"), ("DIO", "0")),
                        ("MN2",), ("MP2",), ("MN2",)),
-    "wake_lsb":  Probe("wake_lsb", True, (("OUT", "vdd/2"), ("QB", "vdd")),
+    "wake_lsb":  Probe("wake_lsb", True, ((DRIVE_DRAIN, "vdd/2"), ("QB", "vdd")),
                        ("MPS2",), ("MNLQ", "MNLW"), ("MNS", "MNR")),
-    "wake_lsbd": Probe("wake_lsbd", True, (("OUT", "vdd/2"), ("QB", "vdd")),
+    "wake_lsbd": Probe("wake_lsbd", True, ((DRIVE_DRAIN, "vdd/2"), ("QB", "vdd")),
                        ("MPS2",), ("MNLQ", "MNLW"), ("MNS", "MNR")),
 }
 
@@ -108,7 +112,9 @@ def probe_cells(text, probe, halved=False):
     missing = [name for name in probe.drive + probe.oppose + probe.pull_down if name not in found]
     if missing:
         raise RatioError(f"{probe.cell} lacks {', '.join('X' + name for name in missing)}")
-    unknown = [net for net, _ in probe.force if net not in nets]
+    drive_drain = body[found[probe.drive[0]]].split()[1]
+    force = [(drive_drain if net == DRIVE_DRAIN else net, value) for net, value in probe.force]
+    unknown = [net for net, _ in force if net not in nets]
     if unknown:
         raise RatioError(f"{probe.cell} has no net {', '.join(unknown)}")
 
@@ -128,7 +134,7 @@ def probe_cells(text, probe, halved=False):
     if halved:
         for name in probe.pull_down:
             body[found[name]] = halve(body[found[name]])
-    sources += [f"VRFORCE_{net} {net} VSS {{{value}}}" for net, value in probe.force]
+    sources += [f"VRFORCE_{net} {net} VSS {{{value}}}" for net, value in force]
 
     return "\n".join(lines[:first + 1] + body + sources + lines[last:]) + "\n"
 

@@ -43,6 +43,9 @@ RATIO_VDDH  = 1.32
 RATIO_VDDL  = 0.7
 OFF_VDDH    = 1.32
 OFF_STARTS  = ("low", "high")
+INPUT_VDDH  = (1.08, 1.32)
+IN_STATES   = ("0", "0.3", "0.5", "0.7", "open")
+OPEN_OHM    = "1G"
 RAMP_NS     = (10, 1000, 100000)
 
 # ------------------------------------------------------------------------------
@@ -79,6 +82,7 @@ DELAY_MEASURES = ("delay_rise", "delay_fall")
 IDLE_MEASURES  = ("vddh_low", "vddl_low", "out_low", "vddh_high", "vddl_high", "out_high")
 RATIO_MEASURES = ("pull_down", "pull_up")
 OFF_MEASURES   = ("off_fraction",)
+INPUT_MEASURES = ("input_fraction",)
 RAMP_MEASURES  = ("ramp_fraction", "end_fraction")
 
 DEFAULT_NETLIST = Path("build/netlist") / f"{CELL}.spice"
@@ -299,6 +303,38 @@ def off_deck(corner, start, netlist_name, cell=CELL):
     return "\n".join(lines + _control("run")) + "\n"
 
 
+def input_deck(corner, vddh, state, start, netlist_name, cell=CELL, latched=False):
+    # VDDL is off while IN is driven to a level or left open, and the
+    # operating point is solved once from each starting state. A cell with a
+    # latch gets QB preset as well, since its OUT alone does not fix the state.
+    high = start == "high"
+    lines = _header(f"{cell} VDDL off, IN {state}, {corner}, VDDH {vddh} V, OUT starting {start}",
+                    corner, netlist_name)
+    lines += [
+        f"VDDH vddh 0 {vddh}",
+        "VLOAD vload vddh 0",
+        "VDDL vddl 0 0",
+        f"RIN in 0 {OPEN_OHM}" if state == "open" else f"VIN in 0 {state}",
+        f"XDUT in out vddl vddh 0 {cell}",
+        f"XLOADN load out 0 0 sg13_lv_nmos {LOAD_NMOS}",
+        f"XLOADP load out vload vload sg13_lv_pmos {LOAD_PMOS}",
+        f".nodeset v(out)={vddh if high else 0}",
+    ]
+    if latched:
+        lines.append(f".nodeset v(xdut.qb)={0 if high else vddh}")
+    lines += [
+        ".control",
+        "set num_threads=1",
+        "op",
+        "let input_fraction = v(out) / v(vddh)",
+        "print input_fraction",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
 def ramp_deck(corner, ramp_ns, netlist_name, cell=CELL):
     # OUT/VDDH is judged once VDDH has passed half its final value, because
     # below that no device is on and the nodes only share charge.
@@ -394,6 +430,12 @@ def judge_idle(values, corner, vddh):
     return problems
 
 
+def judge_input(values):
+    if values["input_fraction"] >= LOW_FRACTION:
+        return [f"OUT reaches {values['input_fraction']:.3f} VDDH with VDDL off and IN driven or open"]
+    return []
+
+
 def judge_ramp(values):
     if values["ramp_fraction"] >= LOW_FRACTION:
         return [f"OUT reaches {values['ramp_fraction']:.3f} VDDH on the VDDH ramp with VDDL off"]
@@ -465,7 +507,13 @@ def halved_netlist(text, shifter):
     return text
 
 
-def plan(shifter, netlist, group, cell=CELL):
+def latched(lines):
+    """Whether the cell holds a net QB, the latch node that the input runs preset."""
+    return any(word == "QB" for line in lines if line.split()[:1] and line.split()[0][0] in "xX"
+               for word in line.split()[1:5])
+
+
+def plan(shifter, netlist, group, cell=CELL, lines=()):
     netlist_name = netlist.name
     runs = []
     if group == "power":
@@ -473,6 +521,12 @@ def plan(shifter, netlist, group, cell=CELL):
             for start in OFF_STARTS:
                 runs.append(Run("off", corner, OFF_VDDH, 0.0, off_deck(corner, start, netlist_name, cell),
                                 OFF_MEASURES, start))
+        for corner in OFF_CORNERS:
+            for vddh in INPUT_VDDH:
+                for state in IN_STATES:
+                    for start in OFF_STARTS:
+                        deck = input_deck(corner, vddh, state, start, netlist_name, cell, latched(lines))
+                        runs.append(Run("input", corner, vddh, 0.0, deck, INPUT_MEASURES, f"in_{state}_{start}"))
         return runs
     if group == "ramp":
         for corner in OFF_CORNERS:
@@ -557,6 +611,8 @@ def execute(run, out, netlist, kit_root):
                 run.problems.append(f"r = {ratio:.2f} is below {RATIO_MIN}")
     elif run.kind == "ramp":
         run.problems += judge_ramp(run.values)
+    elif run.kind == "input":
+        run.problems += judge_input(run.values)
     elif run.values["off_fraction"] >= LOW_FRACTION:
         run.problems.append(f"OUT reaches {run.values['off_fraction']:.3f} VDDH with VDDL off")
     return run
@@ -634,6 +690,10 @@ def report(shifter, runs):
     rows = [(run.corner, run.start, _value(run, "off_fraction", 1, 3)) for run in runs if run.kind == "off"]
     _table(f"VDDL off, IN low, VDDH 0.12 to {OFF_VDDH} V", ("corner", "OUT from", "max OUT/VDDH"), rows)
 
+    rows = [(run.corner, f"{run.vddh:.2f}", *run.start.split("_")[1:], _value(run, "input_fraction", 1, 4))
+            for run in runs if run.kind == "input"]
+    _table("VDDL off, IN driven or open (1 GOhm to VSS)", ("corner", "VDDH", "IN", "OUT from", "OUT/VDDH"), rows)
+
     rows = [(run.corner, run.start, _value(run, "ramp_fraction", 1, 3), _value(run, "end_fraction", 1, 3))
             for run in runs if run.kind == "ramp"]
     _table(f"VDDL off, IN low, VDDH ramped from 0 V to {OFF_VDDH} V",
@@ -650,8 +710,8 @@ def main(argv=None):
     parser.add_argument("--out", type=Path, default=DEFAULT_OUT)
     parser.add_argument("--jobs", type=int, default=min(4, os.cpu_count() or 1))
     parser.add_argument("--group", choices=("sizing", "power", "ramp"), default="sizing",
-                        help="sizing: pulse, idle and trip-point runs; power: VDDL-off state; "
-                             "ramp: VDDH power-up with VDDL off")
+                        help="sizing: pulse, idle and trip-point runs; power: VDDL-off state with IN low, "
+                             "driven or open; ramp: VDDH power-up with VDDL off")
     parser.add_argument("--cell", default=CELL, help="shifter cell of the netlist (power and ramp groups)")
     options = parser.parse_args(argv)
     if options.group == "sizing" and options.cell != CELL:
@@ -669,18 +729,15 @@ def main(argv=None):
         return 1
 
     try:
-        if options.group == "sizing" or options.cell == CELL:
-            shifter = read_netlist(options.netlist)
-        else:
-            read_lines(options.netlist, options.cell)
-            shifter = None
+        lines = read_lines(options.netlist, options.cell)
+        shifter = read_netlist(options.netlist) if options.group == "sizing" or options.cell == CELL else None
     except SizingError as error:
         print(f"ls_sizing: {error}", file=sys.stderr)
         return 1
 
     problems = judge_sizes(shifter) if shifter is not None else []
     try:
-        runs = plan(shifter, options.netlist, options.group, options.cell)
+        runs = plan(shifter, options.netlist, options.group, options.cell, lines)
     except SizingError as error:
         print(f"ls_sizing: {error}", file=sys.stderr)
         return 1

@@ -22,8 +22,8 @@ LOG_NAME = "run.log"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 RESULT = re.compile(rf"^(\w+)\s*=\s*({NUMBER})(?:\s|$)")
 
-STIMULUS = ("in_rise", "in_fall", "converted")
-EDGES    = ("out_rise", "out_fall")
+STIMULUS = ("conditioning_rise", "conditioning_fall", "in_rise", "in_fall", "converted")
+EDGES    = ("first_rise", "first_fall", "out_rise", "out_fall")
 
 
 class PostError(Exception):
@@ -75,27 +75,32 @@ def agreement(folder):
     pulse = measure_pulse(time, vector(waves, "v(in)", raw_path), vector(waves, "v(out)", raw_path), vddl, vddh)
 
     measures = read_measures(log_path)
-    in_rise, in_fall, converted = (need(measures, name, log_path) for name in STIMULUS)
+    stimulus = {name: need(measures, name, log_path) for name in STIMULUS}
     if pulse.in_rise is None or pulse.in_fall is None:
         raise PostError(f"IN does not cross VDDL/2 = {0.5 * vddl:g} V twice each way in {raw_path}, "
-                        f"so it lacks the conditioning or the measured pulse")
-    if converted != pulse.converted:
-        raise PostError(f"the deck gives converted = {converted:g} and numpy {pulse.converted}")
+                        f"so it lacks the first or the second pulse")
+    if stimulus["converted"] != pulse.converted:
+        raise PostError(f"the deck gives converted = {stimulus['converted']:g} and numpy {pulse.converted}")
 
-    for name, found in zip(EDGES, (pulse.out_rise, pulse.out_fall)):
-        if (name in measures) != (found is not None):
+    found = dict(zip(EDGES, (pulse.first.out_rise, pulse.first.out_fall, pulse.out_rise, pulse.out_fall)))
+    for name in EDGES:
+        if (name in measures) != (found[name] is not None):
             raise PostError(f"{name}: .meas {'found' if name in measures else 'found no'} crossing "
-                            f"and numpy {'found' if found is not None else 'found none'}")
-    if not pulse.both_edges:
+                            f"and numpy {'found' if found[name] is not None else 'found none'}")
+    if not pulse.every_edge:
         return None
 
-    out_rise, out_fall = (measures[name] for name in EDGES)
-    delay_rise = out_rise - in_rise
-    delay_fall = out_fall - in_fall
-    width_error = (out_fall - out_rise) - (in_fall - in_rise)
-
-    delay = max(abs(delay_rise - pulse.delay_rise), abs(delay_fall - pulse.delay_fall))
-    width = abs(width_error - pulse.width_error)
+    # Per pulse: (IN rise, IN fall, OUT rise, OUT fall) from the deck, and numpy's pulse
+    pulses = [((stimulus["conditioning_rise"], stimulus["conditioning_fall"],
+                measures["first_rise"], measures["first_fall"]), pulse.first),
+              ((stimulus["in_rise"], stimulus["in_fall"], measures["out_rise"], measures["out_fall"]), pulse)]
+    delay = width = 0.0
+    for (in_rise, in_fall, out_rise, out_fall), numpy_pulse in pulses:
+        delay_rise = out_rise - in_rise
+        delay_fall = out_fall - in_fall
+        width_error = (out_fall - out_rise) - (in_fall - in_rise)
+        delay = max(delay, abs(delay_rise - numpy_pulse.delay_rise), abs(delay_fall - numpy_pulse.delay_fall))
+        width = max(width, abs(width_error - numpy_pulse.width_error))
     return 1e12 * delay, 1e12 * width
 
 

@@ -161,3 +161,61 @@ def test_halved_netlist_keeps_fingers():
     halved = ls_sizing.halved_netlist(path.read_text(), ls_sizing.read_netlist(path))
     assert "XMN2 OUT INB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=2 m=1" in halved
     assert "XMN1 DIO IN VSS VSS sg13_lv_nmos w=1.0u l=0.13u ng=1 m=1" in halved
+
+
+# ------------------------------------------------------------------------------
+#  VDDL off with IN driven or open
+# ------------------------------------------------------------------------------
+
+def input_values(name):
+    return ls_sizing.parse_measures(LS_CASES / name, ls_sizing.INPUT_MEASURES)
+
+
+def test_input_run_with_out_low_passes():
+    values = input_values("input_low.out")
+    assert values["input_fraction"] == pytest.approx(9.09248e-08)
+    assert ls_sizing.judge_input(values) == []
+
+
+@pytest.mark.parametrize("fraction, failing", [(0.0999, False), (0.1001, True)])
+def test_input_limit(fraction, failing):
+    assert bool(ls_sizing.judge_input({"input_fraction": fraction})) is failing
+
+
+def test_input_run_just_past_the_limit_fails():
+    problems = ls_sizing.judge_input(input_values("input_high.out"))
+    assert len(problems) == 1 and "0.100 VDDH" in problems[0]
+
+
+def test_garbled_input_fraction_fails():
+    with pytest.raises(SizingError, match="garbled measurement 'input_fraction"):
+        input_values("input_garbled.out")
+
+
+def test_missing_input_fraction_fails():
+    with pytest.raises(SizingError, match="input_fraction missing"):
+        ls_sizing.parse_measures(LS_CASES / "idle.out", ls_sizing.INPUT_MEASURES)
+
+
+@pytest.mark.parametrize("state, source", [("0.5", "VIN in 0 0.5"), ("open", "RIN in 0 1G")])
+def test_input_deck_drives_or_opens_in(state, source):
+    deck = ls_sizing.input_deck("ff_hot", 1.08, state, "high", "cell.spice", "wake_lsb", latched=True)
+    assert source in deck and "VDDL vddl 0 0" in deck and "VDDH vddh 0 1.08" in deck
+    assert ".nodeset v(out)=1.08" in deck and ".nodeset v(xdut.qb)=0" in deck
+    assert "VIN" not in deck if state == "open" else "RIN" not in deck
+
+
+def test_input_deck_presets_qb_only_in_a_latch():
+    low = ls_sizing.input_deck("tt", 1.32, "0", "low", "cell.spice", "wake_lsb", latched=True)
+    assert ".nodeset v(out)=0" in low and ".nodeset v(xdut.qb)=1.32" in low
+    assert "v(xdut.qb)" not in ls_sizing.input_deck("tt", 1.32, "0", "low", "cell.spice", "wake_ls")
+
+
+def test_power_plan_holds_every_input_state():
+    lines = (LS_CASES / "wake_ls.spice").read_text().splitlines()
+    runs = ls_sizing.plan(None, LS_CASES / "wake_ls.spice", "power", "wake_ls", lines)
+    inputs = [run for run in runs if run.kind == "input"]
+    assert len(inputs) == 3 * 2 * 5 * 2
+    assert {run.start.split("_")[1] for run in inputs} == {"0", "0.3", "0.5", "0.7", "open"}
+    assert not ls_sizing.latched(lines)
+    assert ls_sizing.latched((CASES / "compare" / "cells_b.spice").read_text().splitlines())

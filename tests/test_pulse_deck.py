@@ -92,3 +92,30 @@ def test_bump_below_the_low_level_converts(tmp_path):
 def test_bump_just_past_the_low_level_fails(tmp_path):
     figures = run_deck(tmp_path, with_bump(17e-9, 18e-9, 0.121))
     assert figures["converted"] == 0
+
+
+# ------------------------------------------------------------------------------
+#  Both pulses
+# ------------------------------------------------------------------------------
+
+# The first pulse starts from the settled operating point, as after a long
+# idle, and is judged as well (design review, third round, T9).
+@pytest.mark.parametrize("late", ["first", "second"])
+def test_worse_pulse_sets_the_figures(tmp_path, late):
+    # the late pulse rises 0.45 ns and falls 0.75 ns after IN, the other
+    # follows with 0.45 ns on both edges
+    slow = {"first": 0, "second": 10e-9}[late]
+    points = [(time + (0.3e-9 if slow <= time - 3e-9 < slow + 1e-9 else 0), volts)
+              for time, volts in FOLLOWS]
+    figures = run_deck(tmp_path, sorted(points))
+    assert figures["converted"] == 1
+    assert figures["delay_ns"] == pytest.approx(0.75, abs=0.01)
+    assert figures["width_error_ps"] == pytest.approx(300, abs=5)
+    assert figures[f"width_{late}_ps"] == pytest.approx(300, abs=5)
+
+
+def test_lost_first_pulse_fails(tmp_path):
+    points = [(time, 0 if time < 10e-9 else volts) for time, volts in FOLLOWS]
+    figures = run_deck(tmp_path, points)
+    assert figures["converted"] == 0
+    assert "delay_ns" not in figures

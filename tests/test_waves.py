@@ -200,6 +200,36 @@ def test_second_pulse_is_measured(conditioning):
     assert pulse.converted == 1
 
 
+@pytest.mark.parametrize("first, second", [((0.3e-9, 0.9e-9), (0.6e-9, 0.7e-9)),
+                                           ((0.6e-9, 0.7e-9), (0.3e-9, 0.9e-9))])
+def test_worse_pulse_is_reported_in_both_orders(first, second):
+    time, wave_in = stimulus()
+    pulse = measure(time, wave_in, output(time, *second, conditioning=first))
+    assert pulse.first.delay_rise == pytest.approx(first[0], abs=1e-15)
+    assert pulse.first.delay_fall == pytest.approx(first[1], abs=1e-15)
+    assert pulse.worst_delay == pytest.approx(0.9e-9, abs=1e-15)
+    assert pulse.worst_width_error == pytest.approx(0.6e-9, abs=1e-15)
+
+
+def test_first_pulse_crossings_stop_at_the_second_pulse():
+    # OUT stays low through the first pulse, so no edge of the second pulse
+    # may be taken for the first pulse's
+    time, wave_in = stimulus()
+    wave_out = output(time)
+    wave_out[time < SECOND] = 0.0
+    pulse = measure(time, wave_in, wave_out)
+    assert pulse.first.out_rise is None and pulse.first.out_fall is None
+    assert pulse.both_edges and not pulse.every_edge
+    assert pulse.worst_delay is None and pulse.worst_width_error is None
+
+
+def test_crossing_stop_just_past():
+    time = np.arange(0.0, 4e-9, STEP)
+    wave = trapezoid(time, 2e-9, 0.1e-9, 1e-9, 1.0)
+    assert waves.crossing(time, wave, 0.5, True, stop=2e-9 + NUDGE * 1e-9) == pytest.approx(2e-9, abs=1e-15)
+    assert waves.crossing(time, wave, 0.5, True, stop=2e-9 - 1e-15) is None
+
+
 def test_only_first_pulse_converts():
     time, wave_in = stimulus()
     wave_out = output(time, top=0.0)
@@ -481,6 +511,9 @@ def test_post_agrees_with_itself_on_a_fine_pulse(tmp_path):
     pulse = measure(time, wave_in, wave_out)
     write_raw(tmp_path / "pulse.raw", pulse_vectors(time, wave_in, wave_out))
     lines = [f"{name} = {getattr(pulse, name):.9e}" for name in ("in_rise", "in_fall", "out_rise", "out_fall")]
+    lines += [f"{name} = {value:.9e}" for name, value in (
+        ("conditioning_rise", pulse.first.in_rise), ("conditioning_fall", pulse.first.in_fall),
+        ("first_rise", pulse.first.out_rise), ("first_fall", pulse.first.out_fall))]
     (tmp_path / "run.log").write_text("\n".join(lines + ["converted = 1.0000000000e+00", ""]))
     result = run_post(tmp_path)
     assert result.returncode == 0, result.stderr

@@ -14,7 +14,7 @@ HIGH = 0.9
 # Each pulse window stays open this long after IN falls, as in benches/pulse.sp
 LATE = 3e-9
 
-# The bench's first pulse only conditions the shifter, and the second is measured
+# The bench's two pulses, the first from the settled operating point
 MEASURED = 2
 
 HEADER_ENDS = (b"Binary:\n", b"Values:\n")
@@ -127,11 +127,12 @@ def crossings(time, wave, level):
     return times, above[after]
 
 
-def crossing(time, wave, level, rising, number=1, start=None):
-    """Time of the number-th rising (or falling) crossing from start on, or None.
+def crossing(time, wave, level, rising, number=1, start=None, stop=None):
+    """Time of the number-th rising (or falling) crossing from start to stop, or None.
 
     Samples before start are dropped and the count begins again after them,
-    as in an ngspice measure with from=start.
+    as in an ngspice measure with from=start; a crossing after stop is not
+    found, as with to=stop.
     """
     time, wave = np.asarray(time, dtype=float), np.asarray(wave, dtype=float)
     if start is not None:
@@ -142,7 +143,10 @@ def crossing(time, wave, level, rising, number=1, start=None):
 
     times, rises = crossings(time, wave, level)
     chosen = times[rises == rising]
-    return float(chosen[number - 1]) if len(chosen) >= number else None
+    if len(chosen) < number:
+        return None
+    found = float(chosen[number - 1])
+    return None if stop is not None and found > stop else found
 
 
 def rises(time, wave, level, start, stop):
@@ -170,15 +174,36 @@ def extreme(time, wave, start, stop, kind):
 
 @dataclass(frozen=True)
 class Pulse:
+    """Crossings of one pulse; first holds the bench's first pulse when this is the second."""
     in_rise: float | None
     in_fall: float | None
     out_rise: float | None
     out_fall: float | None
     converted: int
+    first: "Pulse | None" = None
 
     @property
     def both_edges(self):
         return None not in (self.in_rise, self.in_fall, self.out_rise, self.out_fall)
+
+    @property
+    def every_edge(self):
+        """Both OUT edges of this pulse and of the first pulse, where there is one."""
+        return self.both_edges and (self.first is None or self.first.both_edges)
+
+    @property
+    def worst_delay(self):
+        """Slower edge over both pulses."""
+        if not self.every_edge:
+            return None
+        return max(pulse.delay for pulse in (self, self.first) if pulse is not None)
+
+    @property
+    def worst_width_error(self):
+        """Larger width error magnitude over both pulses."""
+        if not self.every_edge:
+            return None
+        return max(abs(pulse.width_error) for pulse in (self, self.first) if pulse is not None)
 
     @property
     def delay_rise(self):
@@ -217,7 +242,9 @@ def measure_pulse(time, wave_in, wave_out, vddl, vddh):
     if None in (conditioning_rise, conditioning_fall, in_rise, in_fall):
         return Pulse(in_rise, in_fall, None, None, 0)
 
-    # OUT crossings of the measured pulse
+    # OUT crossings of each pulse
+    first_rise = crossing(time, wave_out, HALF * vddh, True, start=time[0], stop=in_rise)
+    first_fall = crossing(time, wave_out, HALF * vddh, False, start=time[0], stop=in_rise)
     out_rise = crossing(time, wave_out, HALF * vddh, True, start=in_rise)
     out_fall = crossing(time, wave_out, HALF * vddh, False, start=in_rise)
 
@@ -233,4 +260,5 @@ def measure_pulse(time, wave_in, wave_out, vddl, vddh):
         and extreme(time, wave_out, in_rise, late, "max") > HIGH * vddh
         and extreme(time, wave_out, late, time[-1], "max") < LOW * vddh
         and single)
-    return Pulse(in_rise, in_fall, out_rise, out_fall, converted)
+    first = Pulse(conditioning_rise, conditioning_fall, first_rise, first_fall, converted)
+    return Pulse(in_rise, in_fall, out_rise, out_fall, converted, first)
