@@ -568,9 +568,9 @@ def limits_table(limits):
 
 def bench_note():
     return textwrap.wrap(
-        "The pulse figures are taken on the pulse testbench, whose conditioning pulse precedes the "
-        "measured pulse by 10 ns (wake_drv testbenches, section 1), and the idle current on the idle "
-        "testbench (section 2).", 78) + [""]
+        "The pulse figures are the worse of two pulses on the pulse testbench, the first from the "
+        "settled operating point and the second 10 ns later (wake_drv testbenches, section 1), and "
+        "the idle current is taken on the idle testbench (section 2).", 78) + [""]
 
 
 def static_sheet(limits):

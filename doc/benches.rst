@@ -10,25 +10,26 @@ wake_drv testbenches
 =============
 
 The pulse bench ``benches/pulse.sp`` drives two equal gating pulses into
-``Xdut IN OUT VDDL VDDH VSS wake_drv`` and loads OUT with cload alone. The
-first pulse conditions the level shifter, and every figure is taken on the
-second, the measured pulse. Every source is ideal and sits in the bench.
-Sign-off supplies the models, the temperature, the seed, the cells and the
-parameters vdd, vddl, cload, tin and width, so the deck names no model file.
-The transient runs to 19 ns with a 20 ps step on one thread
-(``set num_threads=1``) and saves only v(in), v(out), v(vddh), v(vddl),
-i(vvddh) and i(vvddl).
+``Xdut IN OUT VDDL VDDH VSS wake_drv`` and loads OUT with cload alone. Every
+figure is the worse of the two pulses. Every source is ideal and sits in the
+bench. Sign-off supplies the models, the temperature, the seed, the cells and
+the parameters vdd, vddl, cload, tin and width, so the deck names no model
+file. The transient runs to 6 ns after the second pulse ends (19 ns for the
+2 ns pulse) with a 20 ps step on one thread (``set num_threads=1``) and saves
+only v(in), v(out), v(vddh), v(vddl), i(vvddh) and i(vvddl).
 
-1.1 Conditioning pulse
-----------------------
+1.1 First and second pulse
+--------------------------
 
-The inner node DS of the kept shifter (candidate B, ``wake_lsb``) settles
-higher at the operating point than after a pulse, so the first pulse after
-the operating point runs faster than later ones and understates the width
-error. Pulses in the receiver come every 10 ns or more. The bench therefore
-places one conditioning pulse 10 ns ahead of the measured pulse, the shortest
-spacing that the receiver uses. The effect on the width error is given in
-section 4.
+The first pulse starts from the settled operating point, which is what the
+receiver sees after a long idle, and the second follows 10 ns later, the
+shortest spacing that the receiver uses, with the shifter's inner nodes
+where the first left them. The two differ in the kept shifter of the first
+build by up to 276 against 145 ps of width error at ss_cold, VDDH 1.08 V and
+VDDL 0.7 V ("Design review of the plan", third round, T9). The bench
+therefore judges both, and prints each pulse's delay, width error and energy
+besides the worse of the two (delay_first_ns, delay_second_ns and so on).
+The pulse history of the single-pulse bench is compared in section 4.
 
 1.2 Sources
 -----------
@@ -58,9 +59,10 @@ ngspice does not evaluate braced parameters inside a ``.control`` block, so
 the block reads VDDH, VDDL, the start of the first pulse and the spacing back
 from the sources (``@vvddh[dc]``, ``@vvddl[dc]``, ``@vin[pulse]``) and passes
 thresholds and window bounds to ``meas`` as ``$&`` vectors. The IN crossings
-are counted over the whole run. Each OUT crossing is the first one in its
-direction from in_rise on (``from=``), so no edge of the conditioning pulse
-is ever taken. The measures are listed in the following table.
+are counted over the whole run. The first pulse's OUT crossings are the
+first ones in their direction from 0 to in_rise (``from=`` and ``to=``), and
+the second pulse's the first ones from in_rise on, so no edge of one pulse
+is taken for the other's. The measures are listed in the following table.
 
 =================  =========================================================  ========
 Measure            Definition                                                 May fail
@@ -79,14 +81,22 @@ first_again        OUT rises through VDDH/2 the second time from 0 to         ye
                    conditioning_fall + 3 ns
 second_again       OUT rises through VDDH/2 the second time from in_rise to   yes
                    in_fall + 3 ns
+first_rise         OUT rises through VDDH/2 from 0 to in_rise                 yes
+first_fall         OUT falls through VDDH/2 from 0 to in_rise                 yes
+first_rise_low     OUT rises through 0.1 VDDH from 0 to in_rise, and          yes
+                   likewise first_rise_high, first_fall_high and
+                   first_fall_low
 out_rise           OUT rises through VDDH/2 after in_rise                     yes
 out_fall           OUT falls through VDDH/2 after in_rise                     yes
 out_rise_low       OUT rises through 0.1 VDDH after in_rise                   yes
 out_rise_high      OUT rises through 0.9 VDDH after in_rise                   yes
 out_fall_high      OUT falls through 0.9 VDDH after in_rise                   yes
 out_fall_low       OUT falls through 0.1 VDDH after in_rise                   yes
-charge_vddh        INTEG of i(vvddh) from the start of the measured pulse     no
-                   to the end of the run
+charge_vddh1       INTEG of i(vvddh) from the start of the first pulse to     no
+                   the start of the second
+charge_vddl1       INTEG of i(vvddl) over the same window                     no
+charge_vddh        INTEG of i(vvddh) from the start of the second pulse to    no
+                   the end of the run
 charge_vddl        INTEG of i(vvddl) over the same window                     no
 idle_vddh          AVG of i(vvddh) from 0 to the start of the conditioning    no
                    pulse
@@ -98,11 +108,13 @@ With the nominal stimulus the windows lie as listed in the following table.
 ======  ===============  ========================================================
 Window  Time             Content
 ======  ===============  ========================================================
-idle    0 to 1 ns        operating point, ahead of the conditioning pulse
+idle    0 to 1 ns        operating point, ahead of the first pulse
+first   1.1 to 6.1 ns    first pulse, with up to 3 ns of delay after IN falls
 before  6.1 to 11.1 ns   quiet stretch between the two pulses
-during  11.1 to 16.1 ns  measured pulse, with up to 3 ns of delay after IN falls
+during  11.1 to 16.1 ns  second pulse, with up to 3 ns of delay after IN falls
 after   16.1 to 19 ns    end of the run
-energy  11 to 19 ns      whole measured pulse and both OUT edges
+energy  1 to 11 ns       first pulse and both its OUT edges
+energy  11 to 19 ns      second pulse and both its OUT edges
 ======  ===============  ========================================================
 
 Each pulse window stays open for 3 ns after IN falls, which is the delay
@@ -121,27 +133,29 @@ The bench prints the figures in the following table, each as
 "name = number". The agreement figures come from the post script
 (section 1.7) and are printed by it alone.
 
-==============  ==========================================================  ==========================
+==============  ==========================================================  ========================
 Figure          Definition                                                  Printed
-==============  ==========================================================  ==========================
+==============  ==========================================================  ========================
 converted       1 when out_start, out_before and out_after lie below        always
                 0.1 VDDH, out_first and out_during exceed 0.9 VDDH, and
                 neither first_again nor second_again is found, else 0
-delay_ns        slower of out_rise - in_rise and out_fall - in_fall         both OUT edges exist
-width_error_ps  magnitude of (out_fall - out_rise) - (in_fall - in_rise)    both OUT edges exist
-edge_ps         slower of the 10 to 90 % rise and the 90 to 10 % fall       both OUT edges and their
-                                                                            four 10 and 90 % crossings
-                                                                            exist
-energy_pj       VDDH times the VDDH charge plus VDDL times the VDDL         always
-                charge, each less its idle current times the 8 ns
-                energy window
-delay_agree_ps  larger of the two per-edge differences between the          both OUT edges exist
-                ``meas`` delay and the numpy delay
-width_agree_ps  difference between the ``meas`` and the numpy signed        both OUT edges exist
-                width error
-==============  ==========================================================  ==========================
+delay_ns        slower of OUT rise - IN rise and OUT fall - IN fall, over   both OUT edges of both
+                both pulses (delay_first_ns and delay_second_ns each        pulses exist
+                pulse's own)
+width_error_ps  larger over both pulses of the magnitude of the OUT width   likewise
+                less the IN width (width_first_ps, width_second_ps)
+edge_ps         slowest 10 to 90 % rise or 90 to 10 % fall over both        likewise, with the eight
+                pulses                                                      10 and 90 % crossings
+energy_pj       larger over both pulses of VDDH times the VDDH charge plus  always
+                VDDL times the VDDL charge, each less its idle current
+                times its window (energy_first_pj, energy_second_pj)
+delay_agree_ps  largest per-edge difference between the ``meas`` delay      both OUT edges of both
+                and the numpy delay, over both pulses                       pulses exist
+width_agree_ps  larger difference between the ``meas`` and the numpy        likewise
+                signed width error, over both pulses
+==============  ==========================================================  ========================
 
-A run in which OUT never rises or never falls in the measured pulse still
+A run in which OUT never rises or never falls in either pulse still
 completes. The OUT crossings are the bench's ``may_fail``, and the run
 reports converted = 0 and energy_pj, with no delay, width, edge or agreement
 figure.
@@ -152,17 +166,16 @@ latch again and lift OUT after it has fallen, and a MIN over the after window
 would pass such a run (design review, section 5, case S1). The deck on
 stand-in outputs that rise again is tested in ``tests/test_pulse_deck.py``.
 
-1.5 Failed conditioning pulse
------------------------------
+1.5 Failed first pulse
+----------------------
 
-The conditioning pulse is a real pulse of the receiver, the first one after
-a long idle, so converted also requires OUT to rise above 0.9 VDDH during it
-(out_first). Every other figure comes from the measured pulse. If the
-conditioning pulse leaves OUT above 0.1 VDDH into the before window, or
-never lifts OUT, the run reports converted = 0.
+The first pulse is a real pulse of the receiver, the first one after a long
+idle, so converted also requires OUT to rise above 0.9 VDDH during it
+(out_first). If the first pulse leaves OUT above 0.1 VDDH into the before
+window, or never lifts OUT, the run reports converted = 0.
 
-Between the specification's VDDL points the measured pulse can convert where
-the conditioning pulse did not. Variant b48 did so at ss, VDDH 1.08 V and VDDL
+Between the specification's VDDL points the second pulse can convert where
+the first did not. Variant b48 did so at ss, VDDH 1.08 V and VDDL
 0.54 V, where OUT stayed low through the conditioning pulse and the measured
 pulse converted with a delay of 2.52 ns and a width error of 1262 ps
 (``signoff sim signoff/study.toml pulse -D variant=b48 --corner ss --at
@@ -181,7 +194,11 @@ Bench  Deck                 Post                                             may
 =====  ===================  ===============================================  ================================
 pulse  benches/pulse.sp     build/venv/bin/python benches/pulse_post.py      out_rise, out_fall, out_rise_low,
                                                                              out_rise_high, out_fall_high,
-                                                                             out_fall_low, first_again,
+                                                                             out_fall_low, first_rise,
+                                                                             first_fall, first_rise_low,
+                                                                             first_rise_high,
+                                                                             first_fall_high,
+                                                                             first_fall_low, first_again,
                                                                              second_again
 idle   benches/idle.sp
 =====  ===================  ===============================================  ================================
@@ -193,12 +210,13 @@ idle   benches/idle.sp
 and reads two files from the run folder ``$SIGNOFF_DIR``. The deck writes
 ``pulse.raw`` (binary, with time, v(in), v(out), v(vddh) and v(vddl)), and
 sign-off writes the deck's output to ``run.log``, from which the script takes
-the ``meas`` lines in_rise, in_fall, out_rise, out_fall and the printed
-converted. ``witrail/waves.py`` reads the raw file and finds the crossings
+the ``meas`` lines conditioning_rise, conditioning_fall, in_rise, in_fall,
+first_rise, first_fall, out_rise, out_fall and the printed converted. ``witrail/waves.py`` reads the raw file and finds the crossings
 again by linear interpolation between samples, with the same thresholds,
-directions, crossing counts and windows as the deck. For the OUT crossings it
-drops every sample before in_rise and counts again from there, as ``meas``
-does with ``from=``. A sample exactly on a threshold flips the side, as in
+directions, crossing counts and windows as the deck. For the second pulse's
+OUT crossings it drops every sample before in_rise and counts again from
+there, as ``meas`` does with ``from=``, and a first pulse's crossing after
+in_rise is not found, as with ``to=``. A sample exactly on a threshold flips the side, as in
 ngspice's measure. The supply levels are taken from v(vddh) and v(vddl) in
 the raw file.
 
@@ -209,19 +227,19 @@ figure, in the following cases.
 * The raw file has no data mark, is not one real plot, holds a count that
   disagrees with its data, a value that is not finite or a time that runs
   backwards, or lacks one of the five vectors.
-* ``run.log`` lacks in_rise, in_fall or converted, or gives one name two
-  different values.
+* ``run.log`` lacks one of the four IN crossings or converted, or gives one
+  name two different values.
 * IN in the raw file does not cross VDDL/2 twice in each direction, so the
-  conditioning or the measured pulse is missing.
+  first or the second pulse is missing.
 * The deck's converted differs from the one that numpy computes over the same
   windows.
-* ``meas`` and numpy disagree on whether an OUT crossing of the measured
-  pulse exists.
+* ``meas`` and numpy disagree on whether an OUT crossing of either pulse
+  exists.
 
-When both OUT crossings are missing on both sides, the script prints nothing
-and exits 0. The ``meas`` lines carry seven significant digits, and the
-measured pulse lies between 11 and 15 ns, so the agreement figures resolve
-about 0.01 ps.
+When an OUT crossing is missing on both sides, the script prints nothing and
+exits 0. The ``meas`` lines carry seven significant digits, and the second
+pulse lies between 11 and 15 ns, so the agreement figures resolve about
+0.01 ps.
 
 2 Idle bench
 ============

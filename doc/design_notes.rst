@@ -174,7 +174,7 @@ ff_hot   1.20     3.082       5.299       1.202       3.882
 ------------
 
 With VDDL at 0 V and IN low, OUT must stay below 0.1 VDDH for VDDH from 0 to
-1.32 V (architecture, section 3.4). ``make ls-power`` sweeps VDDH from 1.32 V
+1.32 V (architecture, section 3.4). ``make ls-power-a`` sweeps VDDH from 1.32 V
 down to 0.12 V twice, once starting from OUT low and once from OUT high, and
 reports the largest OUT/VDDH in the following table. The target exits with
 an error, because the first cut misses this requirement at every corner
@@ -830,7 +830,7 @@ needs.
 4.6 VDDL off and power-up
 -------------------------
 
-``make ls-power-b`` runs the check of section 1.7 on candidate B: VDDH is
+``make ls-power`` runs the check of section 1.7 on candidate B: VDDH is
 swept from 1.32 V down to 0.12 V with VDDL at 0 V and IN low, once from OUT
 low and once from OUT high, and the largest OUT/VDDH is reported in the
 following table. The load on OUT is the inverter of section 1.3.
@@ -1346,7 +1346,7 @@ of section 4.6 predate the change. ``make ls-ramp`` now gives the largest
 OUT/VDDH of ``wake_lsb`` above 0.66 V listed in the following table, with
 the load inverter of section 1.3. The 1 us ramp at ss_cold falls from 0.473
 to 0.032, while the 10 ns ramps still exceed 0.1 VDDH (finding B2).
-``make ls-power-b`` gives the same figures as section 4.6 (0.004, 0.002 and
+``make ls-power`` gives the same figures as section 4.6 (0.004, 0.002 and
 0.018 from both starting states).
 
 =======  =====  =====  ======

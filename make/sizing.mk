@@ -10,14 +10,14 @@ SIZING_DIR    ?= build/ls_sizing
 SIZING_JOBS   ?= 4
 CHAIN_DIR     ?= build/sizing
 
-.PHONY: ls-sizing ls-power sizing slow-edge
+.PHONY: ls-sizing ls-power-a sizing slow-edge
 
 # Conversion, delays, idle current and the trip-point ratio r
 ls-sizing: $(NETLIST_DIR)/wake_ls.spice | $(VENV)
 	$(SIZING_PYTHON) benches/ls_sizing.py --netlist $< --out $(SIZING_DIR) --jobs $(SIZING_JOBS)
 
 # OUT with VDDL off, from both starting states
-ls-power: $(NETLIST_DIR)/wake_ls.spice | $(VENV)
+ls-power-a: $(NETLIST_DIR)/wake_ls.spice | $(VENV)
 	$(SIZING_PYTHON) benches/ls_sizing.py --group power --netlist $< --out $(SIZING_DIR) --jobs $(SIZING_JOBS)
 
 # Unit inverter fits, the driver taper and its chain runs

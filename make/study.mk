@@ -14,14 +14,14 @@ VDDL_LOSS_OUT  ?= build/vddl_loss/runs
 LOSS_SEEDS     ?= 40
 COMPARE_CELLS  := a b bd
 
-.PHONY: compare ls-power-b ls-ramp vddl-loss
+.PHONY: compare ls-power ls-ramp vddl-loss
 
 # Candidates A, B and B with delay in wake_drv, on the pulse and idle benches
 compare: $(COMPARE_CELLS:%=$(NETLIST_DIR)/study/%.spice) | $(VENV)
 	$(STUDY_PYTHON) benches/study/compare.py --seeds $(COMPARE_SEEDS) --out $(COMPARE_OUT) --jobs $(STUDY_JOBS)
 
 # OUT of candidate B with VDDL off, from both starting states
-ls-power-b: $(NETLIST_DIR)/wake_lsb.spice | $(VENV)
+ls-power: $(NETLIST_DIR)/wake_lsb.spice | $(VENV)
 	$(STUDY_PYTHON) benches/ls_sizing.py --group power --cell wake_lsb --netlist $< \
 	    --out $(POWER_OUT)/wake_lsb --jobs $(STUDY_JOBS)
 

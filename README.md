@@ -23,13 +23,13 @@ in doc/design_notes.rst, and the benches are described in doc/benches.rst.
 | Command          | Runs |
 |------------------|------|
 | `make ls-sizing`  | the level shifter over corners and supplies |
-| `make ls-power`   | the level shifter with VDDL off |
+| `make ls-power`   | the kept shifter with VDDL off, from both starting states and with IN held at 0 to 0.7 V or open |
 | `make sizing`     | the slow-input inverter model, its fit and the driver taper against ngspice |
 | `make slow-edge`  | the delay of a slower input edge, model against ngspice |
 | `make compare`    | shifter candidates A, B and B with a matched delay inside wake_drv |
 | `make tradeoff`   | the driver's final stage swept against idle, energy and edge |
 | `make baseline`   | a cross-coupled shifter against candidate A |
-| `make ls-power-b`, `make ls-ramp` | candidate B with VDDL off, and VDDH ramps from 0 V |
+| `make ls-power-a`, `make ls-ramp` | candidate A with VDDL off, and VDDH ramps from 0 V |
 | `make vddl-loss`  | the kept shifter when VDDL is lost during a pulse |
 | `make corners`    | every row at every locked corner on the extracted netlist |
 | `make crossings`  | the pulse bench at the crossings of the ranges, on the extracted netlist |
