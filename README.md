@@ -36,7 +36,8 @@ in doc/design_notes.rst, and the benches are described in doc/benches.rst.
 | `make power-states` | VDDH power-up with VDDL off and the first pulse after it, over 40 seeds |
 | `make shifter-nets`, `make width-stats` | the shifter's extracted net capacitances, and the width error on a fresh draw of 40 seeds |
 | `make verilog-check` | the behavioural model's own testbench in Icarus Verilog |
-| `make mc`         | 100 mismatch seeds at tt and ss_cold (`MC_SAMPLES=N` for more) |
+| `make mc`         | the width error on 200 fresh seeds (seed 1212) at tt, ss_cold, fs_cold and sf_cold, VDDH 1.08 and 1.32 V, VDDL 0.7 V, on the extracted netlist, scored by mean + 4 sigma against 300 ps |
+| `make width-sweep` | both pulses of the pulse bench at input widths of 1 to 5 ns at every corner, VDDH 1.08 and 1.32 V, VDDL 0.7 and 1.2 V, on the extracted netlist |
 | `signoff sim signoff/wake_drv.toml pulse --corner tt --schematic` | one bench at one corner |
 
 The block is signed off on its extracted netlist. `make extract` runs
