@@ -5,6 +5,7 @@
 import argparse
 import importlib.util
 import itertools
+import random
 import sys
 from dataclasses import dataclass, field
 from numbers import Real
@@ -34,6 +35,10 @@ COLUMN = 0.2
 DRAIN_METAL4 = 0.7
 VIA_END = 0.05
 PAD_LENGTH = 0.72
+
+# other orders of the nets that the track assignment tries, with a fixed seed
+TRACK_ORDERS = 200
+TRACK_SEED = 1
 
 
 class BlockError(TechError):
@@ -531,7 +536,7 @@ def pick_risers(tech, placed, counts, blocked, repeats, final, prepare):
 #  Channel
 # ------------------------------------------------------------------------------
 
-def assign_tracks(tech, risers, apart=()):
+def assign_tracks(tech, risers, apart=(), cost=None):
     """Track index of every net, bottom up, by the left edge rule.
 
     A riser from below and a riser from above closer than one pitch would
@@ -539,6 +544,11 @@ def assign_tracks(tech, risers, apart=()):
     two pitches lower, which leaves room for both via landings. Nets listed
     together in apart never take neighbouring tracks where their spans
     overlap.
+
+    With a cost (tracks, spans -> number), the nets of each level are also
+    tried in TRACK_ORDERS other orders: right edge first, nets over the
+    tallest places first, and draws with fixed seeds. The cheapest result
+    is kept, and the left edge rule wins a tie.
     """
     unit = tech.units
     pitch = unit(PITCH)
@@ -558,22 +568,41 @@ def assign_tracks(tech, risers, apart=()):
         if first in spans and second in spans:
             partners[first].add(second)
             partners[second].add(first)
-    overlap = lambda one, other: spans[one][0] <= spans[other][1] and spans[other][0] <= spans[one][1]
-
-    tracks = {}
-    remaining = sorted(spans, key=lambda net: (spans[net][0], net))
-    level = 0
     gap = unit(tech.rule("Mn_b")) + 2 * reach
+    reach_right = lambda net: max(spans[net][1], spans[net][0] + unit(PAD_LENGTH) - 2 * reach)
+    orders = [sorted(spans, key=lambda net: (spans[net][0], net))]
+    if cost is not None:
+        orders.append(sorted(spans, key=lambda net: (-spans[net][1], net)))
+        draw = random.Random(TRACK_SEED)
+        for _ in range(TRACK_ORDERS):
+            order = sorted(spans)
+            draw.shuffle(order)
+            orders.append(order)
+    best = None
+    for order in orders:
+        tracks = _pack_tracks(order, spans, below, partners, gap, reach_right)
+        score = cost(tracks, spans) if cost is not None else 0
+        if best is None or score < best[0]:
+            best = (score, tracks)
+    return best[1], spans
+
+
+def _pack_tracks(order, spans, below, partners, gap, reach_right):
+    """Levels bottom up; each level takes, in the given order, every net that fits beside the others."""
+    overlap = lambda one, other: spans[one][0] <= spans[other][1] and spans[other][0] <= spans[one][1]
+    tracks = {}
+    remaining = list(order)
+    level = 0
     while remaining:
-        right = None
         chosen = []
         for net in remaining:
             ready = all(tracks.get(other, level) < level - 1 for other in below[net])
             ready = ready and not any(tracks.get(other) == level - 1 and overlap(net, other)
                                       for other in partners[net])
-            if ready and (right is None or spans[net][0] - right >= gap):
+            clear = all(spans[net][0] - reach_right(other) >= gap or spans[other][0] - reach_right(net) >= gap
+                        for other in chosen)
+            if ready and clear:
                 chosen.append(net)
-                right = max(spans[net][1], spans[net][0] + unit(PAD_LENGTH) - 2 * reach)
         if not chosen and any(all(other in tracks for other in below[net]) for net in remaining):
             level += 1
             continue
@@ -585,7 +614,7 @@ def assign_tracks(tech, risers, apart=()):
             tracks[net] = level
         remaining = [net for net in remaining if net not in chosen]
         level += 1
-    return tracks, spans
+    return tracks
 
 
 def draw_channel(tech, top, risers, tracks, spans, first):
@@ -892,7 +921,8 @@ def route(tech, layout, plan, ports, placed, final):
         left = max(item.box(item.stack.bars[0].metal).left for item in final)
         spine = Riser(nets.pop(), left + unit(COLUMN) // 2 + unit(0.05), 0, True, False)
         risers.append(spine)
-    tracks, spans = assign_tracks(tech, risers, plan["APART"])
+    cost = lambda tracks, spans: heights(tech, placed, tracks, spans)[1]
+    tracks, spans = assign_tracks(tech, risers, plan["APART"], cost)
     if spine:
         for net, (low, high) in spans.items():
             if net != spine.net and low <= spine.x + unit(PITCH) and high >= spine.x - unit(PITCH):

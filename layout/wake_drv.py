@@ -15,18 +15,16 @@ CELL = "wake_drv"
 # diffusion in the order given, and a number is extra space in um.
 NMOS = [
     ("1_MNI",),
-    ("1_MNVS",),
     ("1_MNVG",),
+    ("1_MNVS",),
     ("1_MNVI",),
     ("1_MNS", "1_MNSC"),
-    0.1,
-    ("1_MNR", "1_MNRC"),
-    0.1,
-    ("1_MNBD", "1_MNLB"),
-    0.1,
     ("1_MNLW",),
+    ("1_MNR", "1_MNRC"),
+    ("1_MNBV", "1_MNBD", "1_MNLB"),
+    0.2,
+    ("1_MNLQ", "1_MNQD", "1_MNO"),
     0.1,
-    ("1_MNLQ", "1_MNQD"),
     ("2_MN1", "2_MN2"),
     0.1,
     ("2_MN3",),
@@ -41,15 +39,14 @@ WELLS = [
     ("VDDH", [
         ("1_MPVP",),
         ("1_MPVI",),
-        ("1_MPQV",),
-        ("1_MPS2", "1_MPS1"),
-        0.1,
-        ("1_MPSR",),
+        ("1_MPS2", "1_MPS1", "1_MPSR"),
         ("1_MPR2", "1_MPR1"),
         0.1,
         ("1_MPRR",),
         ("1_MPLB",),
+        ("1_MPO",),
         ("1_MPLQ",),
+        ("1_MPQV",),
         ("2_MP1", "2_MP2"),
         ("2_MP3",),
         ("2_MP4",),
@@ -90,7 +87,7 @@ DROP  = 0.8
 RISERS = {"2_S3": 3}
 
 # complementary nets that never take neighbouring tracks
-APART = [("LS", "1_QB"), ("IN", "1_INB"), ("1_DS", "1_DR")]
+APART = [("1_Q", "1_QB"), ("LS", "1_QB"), ("IN", "1_INB"), ("1_DS", "1_DR")]
 
 PINS = {
     "IN":   "track",

@@ -229,3 +229,35 @@ def test_garbled_floorplan_value_fails(key, value, message):
     plan[key] = value
     with pytest.raises(block.BlockError, match=message):
         block.check_floorplan(plan, ports, devices)
+
+
+# ------------------------------------------------------------------------------
+#  Tracks
+# ------------------------------------------------------------------------------
+
+def overlapping_risers():
+    """Net A spans 0 to 10 um and net B 5 to 15 um, so they need two tracks."""
+    return [block.Riser("A", 0, 0, True), block.Riser("A", 10000, 0, True),
+            block.Riser("B", 5000, 0, True), block.Riser("B", 15000, 0, True)]
+
+
+def test_left_edge_rule_puts_the_leftmost_net_lowest(tech):
+    tracks, _ = block.assign_tracks(tech, overlapping_risers())
+    assert tracks == {"A": 0, "B": 1}
+
+
+def test_cost_keeps_the_left_edge_rule_on_a_tie(tech):
+    tracks, _ = block.assign_tracks(tech, overlapping_risers(), cost=lambda tracks, spans: 0)
+    assert tracks == {"A": 0, "B": 1}
+
+
+def test_cost_picks_the_cheaper_order_in_both_senses(tech):
+    low_b, _ = block.assign_tracks(tech, overlapping_risers(), cost=lambda tracks, spans: tracks["B"])
+    low_a, _ = block.assign_tracks(tech, overlapping_risers(), cost=lambda tracks, spans: tracks["A"])
+    assert low_b == {"A": 1, "B": 0}
+    assert low_a == {"A": 0, "B": 1}
+
+
+def test_failing_cost_fails_the_assignment(tech):
+    with pytest.raises(KeyError):
+        block.assign_tracks(tech, overlapping_risers(), cost=lambda tracks, spans: tracks["C"])

@@ -17,6 +17,7 @@ T {VDDL-loss reset, VDDH domain} 1760 -280 0 0 0.3 0.3 {}
 T {QB drives OUT through an inverter, so both OUT edges take one mirror step and one VDDL-side step} -820 420 0 0 0.2 0.2 {}
 T {Input devices sit above the cut devices, so no cut shares charge with a mirror node} -820 450 0 0 0.2 0.2 {}
 T {MNBV breaks the QB pull-down while VDDL is absent, so OUT stays low whatever IN does} -820 480 0 0 0.2 0.2 {}
+T {MNBD has an odd finger count, so MNBV, MNBD and MNLB share one diffusion} -820 510 0 0 0.2 0.2 {}
 N -1000 -400 -960 -400 {lab=VDDL}
 N -1000 -370 -960 -370 {lab=VDDH}
 N -1000 -340 -960 -340 {lab=VSS}
@@ -184,7 +185,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} -260 -160 0 0 {name=MPS2
 l=0.13u
-w=0.75u
+w=1.2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -281,7 +282,7 @@ spiceprefix=X
 C {sg13g2_pr/sg13_lv_nmos.sym} 860 320 0 0 {name=MNBD
 l=0.13u
 w=4.0u
-ng=4
+ng=5
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
