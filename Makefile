@@ -12,7 +12,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: wake_drv layouts check test signoff venv clean
+.PHONY: wake_drv layouts picture check test signoff venv clean
 
 include make/netlist.mk
 -include make/sizing.mk
@@ -43,6 +43,12 @@ $(GDS)/wake_ls.gds: layout/wake_ls.py $(wildcard witrail/*.py) | $(VENV)
 
 $(GDS)/wake_drv.gds: layout/block.py layout/wake_drv.py $(NETLIST_DIR)/wake_drv.spice $(wildcard witrail/*.py) | $(VENV)
 	$(PY) layout/block.py wake_drv --netlist $(NETLIST_DIR)/wake_drv.spice -o $@
+
+# The committed picture of the layout; run by hand when the layout changes.
+picture: doc/wake_drv_layout.png
+
+doc/wake_drv_layout.png: layout/picture.py $(GDS)/wake_drv.gds | $(VENV)
+	$(PY) layout/picture.py $(GDS)/wake_drv.gds $@
 
 # ------------------------------------------------------------------------------
 #  Environment

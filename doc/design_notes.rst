@@ -1198,8 +1198,10 @@ MPQV    pmos  QB reset on VDDL loss       0.3     0.13    1   QB, LOSTB, VDDH
 6.2 Testbench
 -------------
 
-``make vddl-loss`` runs ``benches/vddl_loss.py`` on the netlist of study
-variant b48 (``wake_lsb`` ahead of the 24/48 um chain) with 500 fF on OUT,
+``make vddl-loss`` runs ``benches/vddl_loss.py`` on the schematic netlist of
+the kept block (``wake_lsb`` ahead of the 24/48 um chain; it ran on study
+variant b48, then the kept cell, for the figures of this section, and on q2
+for section 13.12) with 500 fF on OUT,
 one ngspice thread and one run folder per run under ``build/vddl_loss/runs``.
 VDDH is held at 1.08 or 1.32 V. VDDL starts at 0.7 V and falls linearly to
 0 V between 20 and 120 ns, and IN follows VDDL from 5 ns on, so the latch

@@ -180,9 +180,9 @@ table.
 |     |                                            |          | follows the same rule. On the extracted    |                                            |
 |     |                                            |          | block no point rises again.                |                                            |
 +-----+--------------------------------------------+----------+--------------------------------------------+--------------------------------------------+
-| S2  | The bench ran one pulse from the operating | medium   | Already answered by finding B4: a          | the pulse bench; the first pulse stands    |
-|     | point, so no row saw a pulse whose inner   |          | conditioning pulse 10 ns ahead of the      | in ``signoff/pending``                     |
-|     | nodes start where an earlier pulse left    |          | measured one, at every corner and seed,    | (``witrail:design:first_pulse``)           |
+| S2  | The bench ran one pulse from the operating | medium   | Already answered by finding B4: a          | the pulse bench, which now judges both     |
+|     | point, so no row saw a pulse whose inner   |          | conditioning pulse 10 ns ahead of the      | pulses (finding T9)                        |
+|     | nodes start where an earlier pulse left    |          | measured one, at every corner and seed,    |                                            |
 |     | them.                                      |          | and it must convert too.                   |                                            |
 +-----+--------------------------------------------+----------+--------------------------------------------+--------------------------------------------+
 

@@ -36,8 +36,8 @@ ls-ramp: $(NETLIST_DIR)/wake_ls.spice $(NETLIST_DIR)/wake_lsb.spice | $(VENV)
 	exit $$status
 
 # VDDL lost during a pulse, VDDL up after VDDH, and the VDDL below which the
-# reset acts, on the kept variant b48
-vddl-loss: $(NETLIST_DIR)/study/b48.spice | $(VENV)
+# reset acts, on the schematic of the kept block
+vddl-loss: $(NETLIST_DIR)/wake_drv.spice | $(VENV)
 	$(STUDY_PYTHON) benches/vddl_loss.py --netlist $< --seeds $(LOSS_SEEDS) \
 	    --out $(VDDL_LOSS_OUT) --jobs $(STUDY_JOBS)
 

@@ -60,6 +60,15 @@ def whole_ps(seconds, name):
     return int(round(value))
 
 
+def sum_value(text, known):
+    """Value of a SPICE number, or of a braced sum of numbers and known parameters."""
+    text = text.strip()
+    if not (text.startswith("{") and text.endswith("}")):
+        return spice_number(text)
+    return sum(known[term.strip()] if term.strip() in known else spice_number(term)
+               for term in text[1:-1].split("+"))
+
+
 @pytest.fixture(scope="module")
 def stimulus():
     """Pulse bench timing in ps, from the deck and the tt corner of the limits."""
@@ -78,11 +87,13 @@ def stimulus():
         pytest.fail(f"{LIMITS.name} has no tt corner")
     corner = corners["tt"].get("params", {})
 
-    timing = {name: whole_ps(spice_number(params[name]), name) for name in ("t_on", "spacing", "t_stop")}
+    timing = {name: whole_ps(spice_number(params[name]), name) for name in ("t_on", "spacing")}
     for name in ("width", "tin"):
         if name not in corner:
             pytest.fail(f"the tt corner of {LIMITS.name} sets no {name}")
         timing[name] = whole_ps(spice_number(corner[name]), name)
+    known = {name: timing[name] * 1e-12 for name in ("t_on", "spacing", "width", "tin")}
+    timing["t_stop"] = whole_ps(sum_value(params["t_stop"], known), "t_stop")
     timing["pulses"] = int(source.group(1))
     return timing
 
@@ -398,3 +409,14 @@ def test_x_after_a_known_level_fails():
 
 def test_leading_unknown_is_settling():
     assert in_ps(transitions("z", [(100 * PS, "x"), (482 * PS, "0"), (1542 * PS, "1")])) == [(1542, True)]
+
+
+def test_braced_sum_of_parameters_is_read():
+    assert sum_value("{t_on + spacing + 6n}", {"t_on": 1e-9, "spacing": 10e-9}) == pytest.approx(17e-9)
+    assert sum_value("2n", {}) == pytest.approx(2e-9)
+
+
+@pytest.mark.parametrize("text", ["{t_on * 2}", "{t_on + later}", "{1n + }"])
+def test_garbled_braced_sum_fails(text):
+    with pytest.raises(DigitalError):
+        sum_value(text, {"t_on": 1e-9})
