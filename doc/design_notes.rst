@@ -1498,11 +1498,12 @@ schematic is netlisted for Verilog, and their defaults equal the model's.
 
 ``python -m witrail lef`` writes the abstract from the GDS and the symbol,
 and ``make lef`` runs it into build/lef. The macro is of class BLOCK, its
-size is the bounding box of the layout (64.97 by 22.66 um), and its origin
-moves the lower left corner of that box to the placement point. Each pin is
-the merged metal under its label. The supply pins are therefore the Metal1
-sides of the rings on which they are labelled, IN and OUT their Metal4
-channel tracks, and all other metal is obstruction. Via cuts are not written.
+size is the bounding box of the layout (34.52 by 11.43 um at commit
+f7dfd99; 64.97 by 22.66 um for the first layout), and its origin moves the
+lower left corner of that box to the placement point. Each pin is the merged
+metal under its label: in the layout of section 13.12, IN is its Metal2
+track, OUT the Metal4 plate of the final stage, VDDL the Metal1 rail of its
+well, and VDDH and VSS their Metal3 straps. All other metal is obstruction. Via cuts are not written.
 The committed copy is lef/wake_drv.lef, and sign-off compares it with the
 rebuilt one ([[rebuilt]]) and checks it against the layout (lef). A GDS
 without labels, a port without a label and a label with no metal under it
@@ -1519,20 +1520,22 @@ because Verilator applies only the first value of a ``#(rise, fall)`` delay.
 The defaults come from the measured pulse of the pulse bench on the schematic
 at tt, VDDH 1.2 V and VDDL 0.9 V, as listed in the following table
 (``signoff sim signoff/wake_drv.toml pulse --corner tt --schematic
---samples 0 --at vdd=1.2 --at vddl=0.9 -j 1``).
+--samples 0 --at vdd=1.2 --at vddl=0.9 -j 1``, at commit 673186f with the
+shifter q2 of section 13; with the earlier shifter b48 they were 442 and
+482 ps).
 
 =========  =======  =====================================================
 Parameter  Default  Measured, IN at VDDL/2 to OUT at VDDH/2 (ps)
 =========  =======  =====================================================
-RISE_PS    442      441.6 (second pulse), 444.8 (first pulse)
-FALL_PS    482      482.0 (second pulse), 482.0 (first pulse)
+RISE_PS    442      442.2 (second pulse), 442.9 (first pulse)
+FALL_PS    467      467.1 (second pulse), 467.1 (first pulse)
 =========  =======  =====================================================
 
 ``tests/test_verilog.py`` repeats that run, drives the model through the
 bench's own input sequence, which it reads from the deck, and requires the
 same OUT transitions in the same directions, each within 20 ps. The
-tolerance is less than half of the 40 ps between the two delays, so
-swapped delays fail. ``make verilog-check`` runs the model's own testbench
+tolerance is less than the 25 ps between the two delays, so swapped delays
+fail. ``make verilog-check`` runs the model's own testbench
 for both supplies up, VDDL off, VDDH off, VSS high, VDDL lost during a pulse
 and IN at X. The delays are the schematic's and leave out the wiring.
 
@@ -2013,7 +2016,9 @@ layout is drawn with
 
     python layout/block.py wake_drv --netlist build/netlist/wake_drv.spice -o build/gds/wake_drv.gds
 
-which is the rule of ``make build/gds/wake_drv.gds``.
+which is the rule of ``make build/gds/wake_drv.gds``. The figures of this
+section describe the layout of commit 5199417, whose shifter was b48;
+section 13.12 gives the layout of the kept shifter q2.
 
 11.1 Floorplan
 --------------

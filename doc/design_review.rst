@@ -192,11 +192,23 @@ table.
 The landed block was examined again with short simulations, and the next
 release's plan by reading ("Design review of the plan", third round). The
 findings that the project has answered so far are listed in the following
-table.
+table. The figures of T1, T9 and T10 after the change are in the design
+notes, sections 13.12 to 13.15.
 
 +-----+--------------------------------------------+----------+--------------------------------------------+--------------------------------------------+
 | No. | Failing case                               | Severity | Fix, or reason for none                    | Covered by                                 |
 +=====+============================================+==========+============================================+============================================+
+| T1  | wake_drv width_mc at seeds other than the  | high     | The shifter was replaced by study variant  | the rows width_mc, conversion_mc,          |
+|     | locked 40. A fresh draw of 40 seeds at     |          | q2 (design notes, section 13): OUT is      | width_mc_sf and conversion_mc_sf of        |
+|     | ss_cold, VDDH 1.08 V, VDDL 0.7 V gave a    |          | taken from QB through an inverter, the QB  | ``signoff/wake_drv.toml``; ``make mc``     |
+|     | mean of 185 ps, a sigma of 87 ps and a     |          | pull-down is sized so that the latch flips | (200 fresh seeds, design notes 13.13)      |
+|     | worst of 472 ps; at fs_cold, VDDH 1.32 V,  |          | within about 0.45 ns, each input device    |                                            |
+|     | 2 of 40 were over 300 ps (339 ps). The     |          | sits above its cut device, and MPS2 was    |                                            |
+|     | latch flip raced the end of the pulse.     |          | re-centred on the extracted netlist.       |                                            |
+|     |                                            |          | width_mc and conversion_mc are drawn at    |                                            |
+|     |                                            |          | fs_cold by the lock, and at sf_cold, the   |                                            |
+|     |                                            |          | worst corner of q2, by two own rows.       |                                            |
++-----+--------------------------------------------+----------+--------------------------------------------+--------------------------------------------+
 | T2  | Final stage at ff_cold, VDDH 1.32 V. Its   | high     | The compact layout (design notes, section  | the own row ir_drop of                     |
 |     | 8 mA peak ran through the rings' 0.3 um    |          | 11) gives the final stage straps on Metal2 | ``signoff/wake_drv.toml`` (at most 20 mV,  |
 |     | Metal1 and single vias, MN4's sources      |          | to Metal5 with via arrays, pins beside it, | 17.3 mV on the compact layout); the edge   |
@@ -204,3 +216,62 @@ table.
 |     | to the edge. The own IR-drop bench found   |          | substrate ring.                            | the design notes, section 11.5             |
 |     | 299.5 mV from OUT to the PMOS drains.      |          |                                            |                                            |
 +-----+--------------------------------------------+----------+--------------------------------------------+--------------------------------------------+
+| T3  | wake_drv with VDDL off and IN floating or  | high     | MNBV, gated by LOSTB, sits in series with  | ``make ls-power`` (IN at 0, 0.3, 0.5 and   |
+|     | weakly driven (0.4 V at ff_hot). The       |          | the QB pull-down, so with VDDL absent the  | 0.7 V and open, tt, ss_cold and ff_hot, 66 |
+|     | VDDL-loss reset forced only QB, so the set |          | set half can no longer pull QB down,       | runs, OUT at most 0.0001 VDDH); ``make     |
+|     | half drove OUT high.                       |          | whatever IN does. It draws no static       | vddl-loss``                                |
+|     |                                            |          | current while VDDL is up.                  |                                            |
++-----+--------------------------------------------+----------+--------------------------------------------+--------------------------------------------+
+| T9  | wake_drv's first pulse after a long idle.  | high     | Every pulse figure of the pulse bench is   | ``benches/pulse.sp`` and                   |
+|     | The pulse bench judged only the second of  |          | the worse of the first pulse from the      | ``benches/pulse_post.py`` with             |
+|     | two pulses, but at cold corners with VDDL  |          | operating point and the second 10 ns       | ``tests/test_pulse_deck.py`` (the deck on  |
+|     | 0.7 V the first pulse from the operating   |          | later; converted needs both, with OUT low  | stand-in outputs: a lost first pulse and   |
+|     | point was the worst (276 ps against 145 ps |          | before each, one rising crossing per pulse | an OUT that rises again read converted =   |
+|     | at ss_cold, VDDH 1.08 V), and a 1 ns pulse |          | and the MAX of OUT after each pulse below  | 0) and ``tests/test_waves.py``; every      |
+|     | was lost.                                  |          | 0.1 VDDH.                                  | pulse row                                  |
++-----+--------------------------------------------+----------+--------------------------------------------+--------------------------------------------+
+| T10 | wake_drv width against input pulse length. | medium   | In q2 the latch has flipped long before    | ``make width-sweep`` (1 to 5 ns, 15        |
+|     | At fs_cold, VDDL 0.7 V, the fall delay     |          | the pulse ends, so the falling edge no     | corners, VDDH 1.08 and 1.32 V, VDDL 0.7    |
+|     | grew with the input width, so 300 ps was   |          | longer depends on the input width (design  | and 1.2 V, both pulses)                    |
+|     | crossed near a 2.7 ns input (392 ps at 3.5 |          | notes 13.7 on the schematic, 13.14 on the  |                                            |
+|     | ns).                                       |          | extracted block).                          |                                            |
++-----+--------------------------------------------+----------+--------------------------------------------+--------------------------------------------+
+
+7 Review of the shifter change
+==============================
+
+Before the shifter of finding T1 replaced the kept cell, one fresh reviewer
+examined study variant q2 against the statement of work, the architecture
+and every earlier round, with simulations of the schematic only, and the
+effect of wiring estimated by putting the kept block's extracted net
+capacitance on q2's nets. The four faults it found are listed in the
+following table. The cases that held include the 90 nominal points, glitches
+and dropouts of 50 to 600 ps on IN, pulses 1 to 5 ns long, pulses 3 to 10 ns
+apart, slow input edges, VDDH ramps with VDDL present and absent over 40
+seeds at four corners, VDDL lost during a pulse and VDDL returning.
+
++-----+--------------------------------------------+----------+--------------------------------------------+--------------------------------------------+
+| No. | Failing case                               | Severity | Fix, or reason for none                    | Covered by                                 |
++=====+============================================+==========+============================================+============================================+
+| Q1  | Q, the set latch node, lies only in the    | medium   | The layout keeps Q at 8.26 fF of wiring,   | the width rows; ``make mc``; design notes  |
+|     | rising path, and every fF on it adds 13 to |          | above the 4 fF budget, because Q joins     | 13.12                                      |
+|     | 14 ps of width error at ss_cold (schematic |          | four gates and four drains in both rows.   |                                            |
+|     | with lumped wiring). With the kept block's |          | MPS2 was widened from 0.75 to 1.2 um on    |                                            |
+|     | wiring on q2's nets, the fresh mean plus   |          | the extracted netlist, which moved the     |                                            |
+|     | four sigma came to 330 ps.                 |          | nominal worst width from 165.1 to 94.0 ps. |                                            |
++-----+--------------------------------------------+----------+--------------------------------------------+--------------------------------------------+
+| Q2  | The halved pull-down fault (MNS and MNR at | medium   | The design is not weakened to catch it     | ``wake_drv:faults:halved_pulldown`` in     |
+|     | half width) still converts at every point  |          | (finding R1). The fault entry stays with   | ``signoff/pending``                        |
+|     | on the schematic of q2.                    |          | fails = spec:conversion and its miss is    |                                            |
+|     |                                            |          | listed.                                    |                                            |
++-----+--------------------------------------------+----------+--------------------------------------------+--------------------------------------------+
+| Q3  | The locked mismatch rows draw tt, ss_cold  | low      | Two own rows draw 40 seeds at sf_cold,     | the rows width_mc_sf and conversion_mc_sf  |
+|     | and fs_cold, but the worst nominal width   |          | VDDH 1.08 and 1.32 V, VDDL 0.7 V.          | of ``signoff/wake_drv.toml``               |
+|     | corner of q2 is sf_cold.                   |          |                                            |                                            |
++-----+--------------------------------------------+----------+--------------------------------------------+--------------------------------------------+
+| Q4  | OUT rises above 0.1 VDDH while VDDH ramps  | low      | None in this issue; it is kept with the    | ``witrail:miss:power_up_vddl_off`` and     |
+|     | up over 10 us with VDDL at 0 V (0.132 VDDH |          | power-up misses.                           | ``make power-states``                      |
+|     | at sf_cold). The cause is the driver       |          |                                            |                                            |
+|     | chain, not q2.                             |          |                                            |                                            |
++-----+--------------------------------------------+----------+--------------------------------------------+--------------------------------------------+
+

@@ -18,7 +18,7 @@ module wake_drv (IN, OUT, VDDL, VDDH, VSS);
     //   signoff sim signoff/wake_drv.toml pulse --corner tt --schematic
     //       --samples 0 --at vdd=1.2 --at vddl=0.9 -j 1
     parameter RISE_PS = 442;
-    parameter FALL_PS = 482;
+    parameter FALL_PS = 467;
 
     localparam SHORTER_PS = RISE_PS < FALL_PS ? RISE_PS : FALL_PS;
 

@@ -7,7 +7,7 @@ G {}
 K {type=subcircuit
 format="@name @pinlist @symname"
 verilog_format="@symname #(.RISE_PS(@rise_ps), .FALL_PS(@fall_ps)) @name (@@IN, @@OUT, @@VDDL, @@VDDH, @@VSS);"
-template="name=x1 rise_ps=442 fall_ps=482"
+template="name=x1 rise_ps=442 fall_ps=467"
 }
 V {}
 S {}

@@ -38,6 +38,7 @@ in doc/design_notes.rst, and the benches are described in doc/benches.rst.
 | `make verilog-check` | the behavioural model's own testbench in Icarus Verilog |
 | `make mc`         | the width error on 200 fresh seeds (seed 1212) at tt, ss_cold, fs_cold and sf_cold, VDDH 1.08 and 1.32 V, VDDL 0.7 V, on the extracted netlist, scored by mean + 4 sigma against 300 ps |
 | `make width-sweep` | both pulses of the pulse bench at input widths of 1 to 5 ns at every corner, VDDH 1.08 and 1.32 V, VDDL 0.7 and 1.2 V, on the extracted netlist |
+| `make picture`    | the picture of the block's layout, doc/wake_drv_layout.png, from build/gds/wake_drv.gds |
 | `signoff sim signoff/wake_drv.toml pulse --corner tt --schematic` | one bench at one corner |
 
 The block is signed off on its extracted netlist. `make extract` runs
