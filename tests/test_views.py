@@ -104,3 +104,25 @@ def test_swapped_pins_are_seen():
     text = read(SYMBOL).replace("name=IN dir=in", "name=TMP dir=in").replace(
         "name=OUT dir=out", "name=IN dir=out").replace("name=TMP dir=in", "name=OUT dir=in")
     assert symbol_pins(text) != model_ports(read(MODEL))
+
+
+# ------------------------------------------------------------------------------
+#  Layout picture
+# ------------------------------------------------------------------------------
+
+def test_picture_names_its_generator():
+    from PIL import Image
+    picture = ROOT / "doc" / "wake_drv_layout.png"
+    if not picture.is_file():
+        pytest.fail(f"{picture} is missing")
+    assert "layout/picture.py" in Image.open(picture).info.get("Comment", "")
+
+
+def test_picture_of_a_missing_gds_fails(tmp_path):
+    import subprocess
+    import sys
+    run = subprocess.run([sys.executable, str(ROOT / "layout" / "picture.py"), str(tmp_path / "none.gds"),
+                          str(tmp_path / "none.png")], capture_output=True, text=True)
+    assert run.returncode != 0
+    assert "no GDS" in run.stderr
+    assert not (tmp_path / "none.png").exists()
