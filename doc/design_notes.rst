@@ -2487,3 +2487,618 @@ same point on its extracted netlist gave ir_drop_mv = 17.32 with peaks of
 10.63 mA from VDDH and 10.94 mA into VSS. The peak grew because the
 compact wiring no longer limits the final stage's current. The row is part
 of ``signoff/wake_drv.toml`` and is judged in every sign-off run.
+
+
+13 Shifter for width under mismatch
+===================================
+
+The shifter of ``wake_drv`` (``xschem/wake_lsb.sch``) is study variant q2
+(``xschem/study/q2/wake_lsb.sch``), with MNBD drawn in five fingers and MPS2
+widened to 1.2 um on the extracted netlist (section 13.12). It keeps the two self-cutting mirror
+halves of candidate B (section 4) and the VDDL-loss reset of section 6, and
+differs from the kept cell (variant b48) in four ways.
+
+* OUT of the cell is taken from QB through an inverter (MPO, MNO). Each edge
+  of OUT then passes through one mirror and one step whose speed is set on
+  the VDDL side, and the rising edge of OUT is the flip of the latch itself.
+* The QB pull-down is strong and sized for mismatch (MNLB 1.0 um, MNBD
+  4.0 um), so the latch flips within about 0.45 ns at ss_cold with VDDL
+  0.7 V, where the kept cell does not flip within a 2 ns pulse.
+* The input device of each half sits above its cut device, so a cut that
+  reopens never shares charge with a mirror diode node.
+* MNBV, gated by LOSTB, breaks the QB pull-down while VDDL is absent, so OUT
+  stays low whatever level IN is held at (design review, third round, T3).
+
+On the schematic the worst width error over the 90 nominal points is 46.0 ps
+against 174.9 ps for the kept cell, the width error no longer depends on the
+input width, and the fresh-seed mean plus four sigma is at most 86.4 ps
+against 296.2 ps. Sections 13.1 to 13.11 were written before the layout,
+and every figure in them is on the schematic of the study variant q2.
+Section 13.12 gives the layout, the re-centring on the extracted netlist and
+the figures of the laid-out block.
+
+13.1 Flip against the end of the pulse
+--------------------------------------
+
+In the kept cell the set half pulls DS down, its mirror MPS2 drives the
+shifter output LS up, and LS then pulls QB down through MNLB and MNBD. MNBD
+has its gate on IN, at the VDDL level, and is 0.3 um wide. The set half cuts
+itself only when QB has fallen (MNSC, MPSR). The reset half lifts QB through
+MPR2, and QB then pulls LS down through MNLQ and MNQD. The falling edge of LS
+therefore has the INB inverter and one latch step more than the rising edge.
+
+The shifter's inner nodes were read from runs of the pulse bench with
+``benches/study/nodes.py``, which runs a pulse deck of ``signoff sim`` again
+with the inner nets saved. The following table gives the second pulse at the
+two worst points of the kept cell, for input widths of 1, 2 and 3.5 ns. Times
+run from the IN edge to VDDH/2, QB at the IN fall is a level, and the width
+error is signed (OUT wider than IN is positive).
+
+=======================  =====  ===============  =========  ==========  ==========  ==========
+Point (VDDH, VDDL 0.7)   Width  QB below VDDH/2  QB at IN   OUT rise    OUT fall    Width
+                         (ns)   after IN rise    fall (V)   delay (ps)  delay (ps)  error (ps)
+                                (ps)
+=======================  =====  ===============  =========  ==========  ==========  ==========
+ss_cold, 1.08 V          1.0    never            1.068      821         745         -76.3
+ss_cold, 1.08 V          2.0    2271             0.559      821         927         106.4
+ss_cold, 1.08 V          3.5    2006             -0.008     822         1024        202.5
+fs_cold, 1.32 V          1.0    1209             0.679      450         545         94.6
+fs_cold, 1.32 V          2.0    933              -0.003     450         625         174.9
+fs_cold, 1.32 V          3.5    933              -0.014     450         629         178.5
+=======================  =====  ===============  =========  ==========  ==========  ==========
+
+At ss_cold with VDDL 0.7 V the latch is still flipping when a 2 ns pulse
+ends. QB stands at 0.56 V, and DS at 0.37 V, so the set half is still
+conducting. The reset half then lifts QB from wherever the flip had brought
+it, and the falling edge is the earlier the less QB had fallen. With a 1 ns
+pulse QB stays above 1.04 V, OUT is carried by the mirror alone and comes out
+76 ps short. With 3.5 ns the flip completes, the falling edge takes the whole
+reset path and OUT comes out 203 ps long. The width error thus moves by
+279 ps over the input widths of the thesis's range. At fs_cold with VDDH
+1.32 V the flip completes after 0.93 ns, so the width error settles at
+175 ps, the sum of the INB inverter (146 ps to VDDL/2) and the extra latch
+step (QB to LS, 62 ps), less the driver's own asymmetry. On the extracted
+netlist every inner node is slower, which is consistent with the same
+dependence reaching out to the 2.7 ns input width of finding T10.
+
+The flip also sets the spread over seeds. Over the 40 fresh seeds (seed draw
+1001) at ss_cold, VDDH 1.08 V and VDDL 0.7 V, QB crossed VDDH/2 within the
+pulse in 13 seeds only. QB at the IN fall ranged from 0.31 to 0.92 V and the
+signed width error of the second pulse from 3 to 220 ps, falling by about
+19 ps for every 100 mV of QB (correlation -0.62). The seed with the largest
+error (sample 10010015, 220 ps) had QB at 0.31 V, and the seed with the
+least (sample 10010006, 3 ps) had QB at 0.92 V. MNBD works at a gate drive
+just above its threshold, so its mismatch moves the flip by hundreds of
+picoseconds.
+
+The first pulse differs from the second through DS, which a pulse leaves
+below its settled level. Where the flip stays incomplete, MPSR never turns
+on and the diode MPS1 recharges DS only to about one threshold below VDDH.
+Where it completes, MNSC reconnects DS to XS, which MNS held at VSS, as QB
+rises at the reset, and the shared charge pulls DS down. At ss_cold, VDDH
+1.08 V, VDDL 0.7 V, DS starts the second pulse at 0.61 V against 0.95 V on
+the settled operating point, and at fs_cold, 1.32 V, at 0.89 V against
+1.14 V. The set half therefore fires up to 40 ps later on the first pulse,
+and the two pulses' width errors differ by up to 26.2 ps over the 90 nominal
+points.
+
+Widening only the QB pull-down completes the flip but leaves the two extra
+steps in the falling edge, which attempt bq of section 13.4 shows.
+
+13.2 Circuit
+------------
+
+An inverter in the VDDL domain (MPI, MNI) makes INB from IN. The set half
+fires on IN. MNS pulls the diode node DS of the mirror MPS1 and MPS2 low
+through the cut MNSC, and MPS2 drives the latch node Q up. Q turns on MNLB,
+and MNLB, MNBD (gate IN) and MNBV (gate LOSTB) pull QB down. QB drives OUT
+through the inverter MPO and MNO, so OUT rises when QB falls. Once QB is low,
+MNSC opens the set half and MPSR pulls DS to VDDH. The reset half fires on
+INB. MNR pulls DR low through MNRC, MPR2 lifts QB, and OUT falls. QB then
+pulls Q down through MNLQ and MNQD (gate INB), MNRC opens the reset half and
+MPRR pulls DR to VDDH. No static current flows in either input state.
+
+Both edges of OUT are now of the same kind. The rising edge is a mirror step
+(DS, then Q) followed by the QB pull-down, whose current is set by MNBD with
+its gate at VDDL. The falling edge is the INB inverter, whose pull-up MPI
+works at VDDL, followed by a mirror step (DR, then QB). Both halves keep
+their own mirror, so the two mirror steps track over VDDH, and the two VDDL
+steps track over VDDL. What remains is the difference between an NMOS (MNBD)
+and a PMOS (MPI) step at VDDL 0.7 V, which puts the signed width error at
+-46.0 ps at sf_cold and +35.3 ps at fs_cold (VDDH 1.08 V, first pulse).
+
+The enables keep the latch nearly free of fights. At a set, INB has fallen
+and turned MNR off by the time Q rises far enough to open MNRC, and the weak
+Q pull-down (MNLQ and MNQD, 0.6 um each) opposes MPS2 only until INB has
+fallen. At a reset, IN turns MNBD off as it falls, before INB fires the
+reset half, so MPR2 meets no opposing device.
+
+Each input device sits above its cut. Between pulses MNSC holds XS at VSS and
+MNS isolates DS, so DS keeps the level MPSR gave it during the pulse, and DR
+keeps its level in the same way. Over the 90 nominal points the width errors
+of the first and second pulse differ by at most 3.4 ps.
+
+With VDDL absent, LOSTB is low and MNBV is off, so nothing can pull QB down
+while MPQV, driven by the loss detector of section 6.1, holds QB at VDDH. OUT
+is then held low by MNO whatever IN does. A driven IN can still fire the set
+half and lift Q, which no longer reaches OUT. With VDDL present LOSTB sits
+at VDDH and MNBV is fully on.
+
+13.3 Device sizes
+-----------------
+
+The devices of the proposed cell are listed in the following table. The bulk
+of MPI is VDDL, that of every other PMOS is VDDH, and that of every NMOS is
+VSS. The cell keeps the ports and port order of ``wake_lsb`` (IN OUT VDDL
+VDDH VSS) and holds no ideal element.
+
+======  ====  ==============================  ======  ======  ==  ==================
+Device  Kind  Function                        w (um)  l (um)  ng  Drain, gate, source
+======  ====  ==============================  ======  ======  ==  ==================
+MPI     pmos  input inverter                  6.0     0.13    4   INB, IN, VDDL
+MNI     nmos  input inverter                  1.5     0.13    1   INB, IN, VSS
+MNS     nmos  set input (pull-down)           3.0     0.13    2   DS, IN, XS
+MNSC    nmos  set cut                         1.0     0.13    1   XS, QB, VSS
+MPS1    pmos  set mirror diode                0.3     0.13    1   DS, DS, VDDH
+MPS2    pmos  set mirror output               0.75    0.13    1   Q, DS, VDDH
+MPSR    pmos  set diode restore               0.3     0.13    1   DS, QB, VDDH
+MNR     nmos  reset input (pull-down)         3.0     0.13    2   DR, INB, XR
+MNRC    nmos  reset cut                       1.0     0.13    1   XR, Q, VSS
+MPR1    pmos  reset mirror diode              0.3     0.13    1   DR, DR, VDDH
+MPR2    pmos  reset mirror output             0.6     0.13    1   QB, DR, VDDH
+MPRR    pmos  reset diode restore             0.3     0.13    1   DR, Q, VDDH
+MPLQ    pmos  latch, Q pull-up                0.3     0.13    1   Q, QB, VDDH
+MNLQ    nmos  latch, Q pull-down              0.6     0.13    1   Q, QB, YQ
+MNQD    nmos  Q pull-down enable              0.6     0.13    1   YQ, INB, VSS
+MNLW    nmos  weak Q pull-down                0.15    2.0     1   Q, QB, VSS
+MPLB    pmos  latch, QB pull-up               0.6     0.13    1   QB, Q, VDDH
+MNLB    nmos  latch, QB pull-down             1.0     0.13    1   QB, Q, YB
+MNBD    nmos  QB pull-down enable             4.0     0.13    4   YB, IN, YV
+MNBV    nmos  QB pull-down, VDDL present      4.0     0.13    2   YV, LOSTB, VSS
+MPO     pmos  output inverter                 1.0     0.13    1   OUT, QB, VDDH
+MNO     nmos  output inverter                 1.0     0.13    1   OUT, QB, VSS
+MNVS    nmos  VDDL sense                      0.15    0.13    1   LOST, VDDL, VSS
+MPVP    pmos  LOST pull-up, off leakage       2.0     0.13    2   LOST, VDDH, VDDH
+MNVG    nmos  LOST pull-up, gate current      0.5     1.0     1   LOST, VDDH, LOST
+MPVI    pmos  LOST inverter                   0.15    1.0     1   LOSTB, LOST, VDDH
+MNVI    nmos  LOST inverter                   0.3     0.13    1   LOSTB, LOST, VSS
+MPQV    pmos  QB reset on VDDL loss           0.3     0.13    1   QB, LOSTB, VDDH
+======  ====  ==============================  ======  ======  ==  ==================
+
+Against the kept cell, MPI, MNS, MNR, MPS2, MNLB and MNBD are wider, MNLQ
+and MNQD are narrower (MNQD was 2.0/0.25 um), the order of MNS and MNSC and
+of MNR and MNRC is swapped, and MNBV, MPO and MNO are added. The gate width
+on IN grows from 6.8 to 14.5 um (MPI, MNI, MNS and MNBD).
+
+The sizes were chosen in trial runs of the nominal corners and of 40 fresh
+seeds at ss_cold, VDDH 1.08 V and VDDL 0.7 V, on copies of the pulse decks of
+``signoff sim`` with the cell's lines edited (``build/shifter/explore.py``
+and the scripts beside it, which are not part of the project). Their
+figures are not recorded here, except for one. In a trial cell between q1
+and q2 (MNLB and MNBD at 2.0 um, MNS and MNR at 3.0 um), the kit's mismatch
+was switched off in every device but one group (instance parameter
+``mm_ok=0``). The QB pull-down enable MNBD alone gave a signed seed sigma of
+32 ps, against 30 ps with every device varying, and no other group of
+devices gave more than 14 ps.
+MNBD was therefore widened to 4.0 um and MNLB narrowed to 1.0 um, so that MNLB
+at full VDDH drive sets part of the QB pull-down's strength. MPI and MPS2
+then centre the width error, and MNO at the width of MPO keeps OUT of the
+cell below 0.1 VDDH down to VDDH 0.12 V with VDDL off (section 13.9).
+
+13.4 Attempts
+-------------
+
+Every attempt is a study variant under ``xschem/study`` with its own
+``wake_lsb.sch``, placed in ``wake_drv`` with the 24/48 um chain of the kept
+block, and was run on the full set of section 13.11. The following table
+gives each variant's change against b48 and its worst figures. The width
+error of the nominal points is the worst of the 90. The fresh-seed figure is
+the largest mean plus four sigma of width_stats over the 12 points of the
+seed draw 1001, and the locked figure the worst of the 480 runs of the
+width_mc row. The width sweep covers 1.5 to 3.5 ns. Every variant converted
+at every nominal point, every seed and every input width from 1 ns.
+
+=======  ==========================================  ===========  ==========  ==========  ===========  ========  =====
+Variant  Change against b48                          Width, 90    Fresh       width_mc,   Sweep 1.5    Delay     Kept
+                                                     points (ps)  mean + 4s   locked      to 3.5 ns    (ns)
+                                                                  (ps)        (ps)        (ps)
+=======  ==========================================  ===========  ==========  ==========  ===========  ========  =====
+b48      the kept cell                               174.9        296.2       203.0       208.5        0.927     now
+bq       MNBD 2.0 um (2 fingers), MNLB 1.0 um        245.2        415.9       315.9       250.5        1.080     no
+bqr      bq, MPR2 1.2 um (gain 4), MPI 6.0 um        151.2        224.8       208.6       78.2         0.896     no
+bqd      bq, transmission gate before MNS (as bd)    130.9        298.9       202.1       134.6        1.081     no
+q1       OUT from QB, cuts below, MNBV, first sizes  100.3        179.8       166.3       100.4        1.188     no
+q2       q1 resized (section 13.3)                   46.0         86.4        70.4        46.0         0.888     yes
+=======  ==========================================  ===========  ==========  ==========  ===========  ========  =====
+
+Attempt bq widens only the QB pull-down. The latch now completes its flip
+within the pulse at every corner, and the width error no longer swings with
+input width (236 to 253 ps from 1 to 5 ns). It sits on the full imbalance of
+section 13.1 instead. Three of the 480 locked runs and five of the 480 fresh
+runs exceed 300 ps (worst 338.1 ps), as the trial of finding T1 with MNLB
+and MNBD at 1 um foretold.
+
+Attempt bqr adds a faster reset half to bq, a mirror gain of 4 in MPR2 and a
+wider INB inverter. At VDDL 0.7 V this balances the edges (worst fresh mean
+plus four sigma 224.8 ps at ss_cold, 1.32 V), but at VDDL 1.2 V, where the
+INB inverter is fast, the reset half is now too fast and the worst nominal
+error moves to 151.2 ps at ss_cold, VDDH 1.08 V, VDDL 1.2 V. The reset
+path holds a VDDL step that the set path lacks, so no mirror gain balances
+both ends of the VDDL range. It was dropped for that and for the seed
+spread, up to 38.1 ps at ss_cold, because MNBD still works at VDDL.
+
+Attempt bqd puts the transmission gate of ``wake_lsbd`` before MNS, so that
+the set half sees the same VDDL delay as the reset half. The latch step that
+only the falling edge holds remains (worst nominal 130.9 ps), the fresh mean
+plus four sigma is 298.9 ps at ss_cold, 1.08 V, and the first and second
+pulse differ by up to 41.1 ps. It was dropped.
+
+Attempt q1 is the topology of section 13.2 with sizes near the kept cell's
+(MNS and MNR 2.0 um, MNLB and MNBD 2.0 um, MNLQ 1.5 um, MNQD 2.0/0.25 um, MPI
+3.0 um, MPS2 0.6 um, MNO 0.5 um). Its nominal figures are balanced over VDDL
+and VDDH within 100 ps, and its width error is the same for every input
+width. Its seed spread at ss_cold stays large (sigma 33.6 ps fresh and
+45.1 ps locked at 1.08/0.7 V), which the trials of section 13.3 traced to
+MNBD, and the NMOS step at VDDL (MNBD at 2.0 um) left the sf_cold points
+about 100 ps short. It was resized into q2.
+
+13.5 Rows of the proposal
+-------------------------
+
+The worst figure of every binding row for variant q2 is listed in the
+following table, with the margin to its limit. The nominal rows come from the
+corners run, conversion_mc and width_mc from the locked seeds, and the fresh
+seeds give the same verdict (480 of 480 converted, worst 64.0 ps).
+
+==============  ==================  =========  =======  ======================================
+Row             Worst               Limit      Margin   Where (VDDH, VDDL)
+==============  ==================  =========  =======  ======================================
+conversion      90 of 90            pass                all 15 corners
+conversion_mc   480 of 480          pass                tt, ss_cold, fs_cold, seeds 1 to 40
+delay           0.888 ns            3 ns       70 %     ss_cold, 1.08 V, 0.7 V
+width           46.0 ps             300 ps     85 %     sf_cold, 1.08 V, 0.7 V
+width_mc        70.4 ps             300 ps     77 %     ss_cold, 1.32 V, 0.7 V, sample 6
+idle            7.11 nA             20 nA      64 %     tt, 1.32 V, 1.2 V
+idle_hot        283.2 nA            400 nA     29 %     ff_hot, 1.32 V, 1.2 V
+energy          1.447 pJ            2 pJ       28 %     tt, 1.32 V, 1.2 V
+delay_agree     0.005 ps            2 ps                tt, 1.32 V, 0.7 V
+width_agree     0.008 ps            2 ps                sf, 1.32 V, 0.7 V
+==============  ==================  =========  =======  ======================================
+
+Against b48 the idle_hot figure rises from 259.7 to 283.2 nA and the delay
+falls from 0.927 to 0.888 ns. Energy is unchanged (1.450 pJ for b48). The stretch rows are
+unchanged in kind. The edge row misses at 135.1 ps (ss_hot, 1.08 V), set by
+the chain, and conversion_low gave no value at 6 of 30 points against 12 for
+b48, because the bench's may_fail listed no first-pulse crossing then
+(section 13.10).
+
+13.6 Mismatch
+-------------
+
+The width error over mismatch seeds of variant q2 is listed in the following
+table, from ``benches/width_stats.py`` on the values of the fresh (seed draw
+1001) and locked (seeds 1 to 40) runs. Sigma is the sample standard deviation
+of the width error magnitude, as the row's figure is a magnitude.
+
+=======  ====  ====  ===========  ===========  ===========  ===========  ===========  ===========
+Corner   VDDH  VDDL  Fresh mean   Fresh        Fresh mean   Fresh worst  Locked       Locked
+         (V)   (V)   (ps)         sigma (ps)   + 4s (ps)    (ps)         mean + 4s    worst (ps)
+                                                                         (ps)
+=======  ====  ====  ===========  ===========  ===========  ===========  ===========  ===========
+tt       1.08  0.7   9.8          7.9          41.5         31.9         42.0         29.7
+tt       1.32  0.7   6.8          5.6          29.2         20.5         32.7         27.8
+ss_cold  1.08  0.7   18.7         12.4         68.3         47.6         75.1         60.6
+ss_cold  1.32  0.7   16.3         12.9         68.0         44.8         70.7         70.4
+fs_cold  1.08  0.7   35.7         12.7         86.4         64.0         88.0         63.1
+fs_cold  1.32  0.7   34.8         8.6          69.2         53.8         74.4         60.7
+=======  ====  ====  ===========  ===========  ===========  ===========  ===========  ===========
+
+The VDDL 1.2 V points lie lower (fresh mean plus four sigma 20.8 to 55.0 ps,
+locked worst 40.6 ps). For b48 the same figures were 296.2 ps (fresh, ss_cold,
+1.08/0.7 V: mean 113.5 ps, sigma 45.7 ps) and 203.0 ps (locked worst).
+
+At ss_cold the error changes sign between seeds, so the sigma of the
+magnitude understates the spread. The signed width error of the 40 fresh
+seeds at ss_cold, VDDH 1.08 V and VDDL 0.7 V runs from -37.5 to +47.6 ps with
+a standard deviation of about 21 ps (read from the table that ``nodes.py``
+prints for those runs), and QB had
+reached -0.06 V at every IN fall, having crossed VDDH/2 408 to 458 ps after
+the IN rise. If the extracted netlist widened that spread by the factor of
+1.7 seen on the kept block, four sigma would come to about 140 ps. That is an
+estimate, not a run.
+
+13.7 Width against input width
+------------------------------
+
+The width sweep ran the pulse bench at tt_cold, ss_cold, ff_cold, sf_cold,
+fs_cold and fs, VDDH 1.08 and 1.32 V, VDDL 0.7 V, for input widths of 1.0,
+1.5, 2, 2.5, 3, 3.5 and 5 ns. The bench ends at 19 ns, which leaves a 5 ns
+pulse no window after its latest allowed fall, so every sweep run was given
+t_stop = 22 ns. The worst width error over the 12 points of each input width,
+the worse of the two pulses, is listed in the following table for the kept
+cell and the proposal. Every pulse of both converted, 84 of 84 runs each.
+
+========  ====================================  ====================================
+Width     b48 (ps)                              q2 (ps)
+(ns)
+========  ====================================  ====================================
+1.0       103.5 at ss_cold, 1.08 V              46.2 at sf_cold, 1.08 V
+1.5       162.2 at fs_cold, 1.32 V              46.0 at sf_cold, 1.08 V
+2.0       174.9 at fs_cold, 1.32 V              46.0 at sf_cold, 1.08 V
+2.5       176.5 at fs_cold, 1.32 V              45.9 at sf_cold, 1.08 V
+3.0       184.5 at ss_cold, 1.32 V              45.9 at sf_cold, 1.08 V
+3.5       208.5 at ss_cold, 1.32 V              45.8 at sf_cold, 1.08 V
+5.0       223.4 at ss_cold, 1.32 V              45.7 at sf_cold, 1.08 V
+========  ====================================  ====================================
+
+The inner nodes of q2 at the two points of section 13.1 are listed in the
+following table (second pulse). The flip ends in the first half nanosecond
+at both points, and the falling edge is the same for every input width.
+
+=======================  =====  ===============  =========  ==========  ==========  ==========
+Point (VDDH, VDDL 0.7)   Width  QB below VDDH/2  QB at IN   OUT rise    OUT fall    Width
+                         (ns)   after IN rise    fall (V)   delay (ps)  delay (ps)  error (ps)
+                                (ps)
+=======================  =====  ===============  =========  ==========  ==========  ==========
+ss_cold, 1.08 V          1.0    440              -0.061     888         888         -0.2
+ss_cold, 1.08 V          2.0    440              -0.061     888         888         0.1
+ss_cold, 1.08 V          3.5    440              -0.061     888         888         0.4
+fs_cold, 1.32 V          1.0    259              -0.050     492         523         31.2
+fs_cold, 1.32 V          2.0    259              -0.050     492         523         31.3
+fs_cold, 1.32 V          3.5    259              -0.050     492         524         31.4
+=======================  =====  ===============  =========  ==========  ==========  ==========
+
+13.8 Trip-point ratio and halved pull-down
+------------------------------------------
+
+``benches/ls_ratio.py`` now holds the drain net of the driving device at
+VDDH/2 rather than OUT by name. In the cells of sections 1 and 4 that net is
+OUT, and in q2 it is the latch node Q, with QB at VDDH and IN at VDDL as
+before. r is the current of MPS2 over that of MNLQ and MNLW. The following
+table gives r at VDDH 1.32 V and VDDL 0.7 V for the kept cell and the
+proposal, with MNS and MNR at their own width and halved.
+
+=======  ==========  ==========  ==========  ==========
+Corner   b48         b48 halved  q2          q2 halved
+=======  ==========  ==========  ==========  ==========
+ss_cold  4.87        2.51        7.13        4.21
+ss       7.14        3.95        9.85        6.30
+sf_cold  5.89        3.09        8.28        5.00
+=======  ==========  ==========  ==========  ==========
+
+Over seeds 1 to 40 at ss_cold, 1.32 V, r of q2 lies between 5.99 and 8.37,
+and between 3.35 and 5.29 halved. Variant q2h is q2 with MNS and MNR at
+1.5 um and two fingers each, the fault patch's change. On the schematic it
+converted at ss_cold, ss and sf_cold, VDDH 1.08 and 1.32 V, VDDL 0.7 V, and
+on all 80 runs of seeds 1 to 40 at ss_cold. Its worst delay was 1.000 ns and
+its worst width error over seeds 197.2 ps (ss_cold, 1.08 V, sample 6). Its QB
+crossed VDDH/2 525 ps after the IN rise at ss_cold, 1.08 V, against 440 ps
+for q2.
+
+The halved kept cell failed conversion on the extracted netlist (section
+7.4), which is consistent with a latch that does not complete its flip
+within the pulse at ss_cold even at full width (section 13.1). The halved q2
+still flips 1.5 ns before the pulse ends, and r halved stays at 4.21 or
+more, so the conversion row is not expected to catch the fault on the
+extracted netlist of q2. Under finding R1 the fault entry stays and its miss
+is listed with these ratios. The design was not weakened to make it fail.
+
+13.9 VDDL loss with IN driven or open
+-------------------------------------
+
+``benches/ls_sizing.py --group power`` now also solves the operating point
+of the cell with VDDL at 0 V, VDDH at 1.08 and 1.32 V and IN at 0, 0.3, 0.5
+and 0.7 V or open (1 GOhm to VSS), at tt, ss_cold and ff_hot, once from OUT
+and QB preset low and once high, and fails when OUT exceeds 0.1 VDDH. The
+load on OUT is the inverter of section 1.3. The results are listed in the
+following table as the largest OUT/VDDH over both VDDH and both starting
+states.
+
+=======  ============================================  ============================================
+Corner   b48, IN at 0 / 0.3 / 0.5 / 0.7 V / open       q2, IN at 0 / 0.3 / 0.5 / 0.7 V / open
+=======  ============================================  ============================================
+tt       0.000 / 0.023 / 0.908 / 0.971 / 0.000         below 0.0001 at every level
+ss_cold  0.000 / 0.000 / 0.116 / 0.963 / 0.000         below 0.0001 at every level
+ff_hot   0.001 / 0.267 / 0.963 / 0.978 / 0.001         below 0.0001 at every level
+=======  ============================================  ============================================
+
+The kept cell fails 28 of the 60 runs, as finding T3 describes. The
+proposal passes all 60, and its largest OUT/VDDH is 2.9e-6 (ff_hot, 1.08 V,
+IN at 0.7 V). The existing runs of the same group, VDDH swept from 1.32 down
+to 0.12 V with VDDL off and IN low, give at most 0.081 (ff_hot, at
+VDDH 0.12 V), against 0.018 for b48. With VDDL present no static path is
+added, and the idle rows of section 13.5 include MNBV.
+
+``benches/vddl_loss.py`` on the netlist of q2 passed all 132 runs. VDDL lost
+during a pulse released OUT after at most 1.80 ms (ss_cold, 1.08 V, seed 38)
+against the script's limit of 2.5 ms and 1.67 ms for b48 (section 6.3), and
+the reset threshold is unchanged (0.12 to 0.25 V). In q2 OUT is released by
+the loss reset at every corner, where in b48 the latch mostly released on
+its own leakage (0.02 ms nominal at ss_cold, 1.08 V, now 1.47 ms). The
+likely cause is the leakage of the wider QB pull-down, which holds QB low
+until MPQV lifts it. With VDDL applied after VDDH, OUT stayed below 54 mV
+while VDDH came up and below 6 uV as VDDL came up, and the first pulse
+converted at every point.
+``ls_sizing.py --group ramp`` still gives 0.534 (tt) and 0.584 (ss_cold) on
+the 10 ns VDDH ramp, so finding B2 stays open, and 0.000 on the 1 us ramps
+(0.032 at ss_cold for b48, section 6.7).
+
+13.10 Limitations
+-----------------
+
+* Every figure is on the schematic. The extracted netlist will be slower on
+  the inner nets, and the mean plus four sigma of section 13.6 is an
+  estimate there. The layout should keep DS, DR, Q, QB and YB short.
+* The halved pull-down fault is not expected to fail conversion on the
+  extracted netlist of q2 (section 13.8), so it becomes a listed miss under
+  finding R1.
+* The gate load on IN grows from 6.8 to 14.5 um, and idle_hot keeps 29 %
+  margin.
+* The release after a VDDL loss now rests on the loss reset at every corner
+  (1.80 ms worst against the script's 2.5 ms).
+* With VDDL absent and IN driven high, the set half still fires and its
+  mirror draws current from VDDH. OUT stays low, and no figure of that
+  current was taken.
+* At the time of these runs the pulse bench's may_fail listed no first-pulse
+  crossing (first_rise, first_fall and the four first-pulse edge levels), so
+  a run whose first pulse was lost gave no value instead of converted = 0.
+  This voided runs of the stretch row conversion_low here. The may_fail
+  lists of signoff/wake_drv.toml, signoff/study.toml and
+  signoff/crossings.toml now name them.
+* The width sweep needed t_stop = 22 ns for the 5 ns input.
+
+13.11 Commands
+--------------
+
+The study netlists were written with ``make build/netlist/study/NAME.spice``
+for NAME in bq, bqr, bqd, q1, q2 and q2h. Every variant V of section 13.4,
+and b48, was run with the following commands, and its seed statistics read
+with ``benches/width_stats.py``.
+
+::
+
+    signoff sim signoff/study.toml pulse idle -D variant=V --samples 0 -j 3 --out build/shifter/V/corners
+    signoff sim signoff/study.toml pulse -D variant=V --corner tt_cold,ss_cold,ff_cold,sf_cold,fs_cold,fs \
+        --at width=1n,1.5n,2n,2.5n,3n,3.5n,5n --at vddl=0.7 --at t_stop=22n --samples 0 -j 3 --out build/shifter/V/widths
+    signoff sim signoff/study.toml pulse -D variant=V --corner tt,ss_cold,fs_cold --samples 40 --seed 1001 -j 3 \
+        --out build/shifter/V/fresh
+    signoff sim signoff/study.toml pulse -D variant=V --corner tt,ss_cold,fs_cold --samples 40 -j 3 --out build/shifter/V/locked
+    build/venv/bin/python benches/width_stats.py build/shifter/V/fresh/spec/values.csv
+    build/venv/bin/python benches/width_stats.py build/shifter/V/locked/spec/values.csv
+
+The inner nodes of sections 13.1 and 13.7 came from the following commands,
+with ``--latch Q`` and variant q2 for the proposal.
+
+::
+
+    signoff sim signoff/study.toml pulse -D variant=b48 --corner ss_cold,fs_cold --at vdd=1.08,1.32 --at vddl=0.7 \
+        --at width=1n,2n,3.5n --at t_stop=22n --samples 0 -j 3 --out build/shifter/b48/mechanism
+    build/venv/bin/python benches/study/nodes.py --jobs 3 --out build/shifter/b48/mechanism/nodes \
+        build/shifter/b48/mechanism/spec/pulse/{ss_cold_t_stop_22n_vdd_1.08,fs_cold_t_stop_22n_vdd_1.32}_vddl_0.7_width_*
+    build/venv/bin/python benches/study/nodes.py --jobs 3 --out build/shifter/b48/fresh_nodes \
+        build/shifter/b48/fresh/spec/pulse/ss_cold_vdd_1.08_vddl_0.7_sample_*
+    build/venv/bin/python benches/study/nodes.py --jobs 3 --latch Q --out build/shifter/q2/fresh_nodes \
+        build/shifter/q2/fresh/spec/pulse/ss_cold_vdd_1.08_vddl_0.7_sample_*
+    build/venv/bin/python benches/study/nodes.py --jobs 3 --latch Q --out build/shifter/q2/corners/nodes \
+        build/shifter/q2/corners/spec/pulse/{sf_cold,fs_cold}_vdd_1.08_vddl_0.7
+
+The trip-point ratio, the halved pull-down and the VDDL-off runs came from
+the following commands.
+
+::
+
+    build/venv/bin/python benches/ls_ratio.py --cell wake_lsb --jobs 3 --out build/shifter/q2/ratio \
+        build/shifter/q2/corners/spec/pulse/{ss_cold,ss,sf_cold}_vdd_1.32_vddl_0.7
+    build/venv/bin/python benches/ls_ratio.py --cell wake_lsb --jobs 3 --out build/shifter/b48/ratio \
+        build/shifter/b48/corners/spec/pulse/{ss_cold,ss,sf_cold}_vdd_1.32_vddl_0.7
+    build/venv/bin/python benches/ls_ratio.py --cell wake_lsb --jobs 3 --out build/shifter/q2/ratio_seeds \
+        build/shifter/q2/locked/spec/pulse/ss_cold_vdd_1.32_vddl_0.7_sample_*
+    signoff sim signoff/study.toml pulse -D variant=q2h --corner ss_cold,ss,sf_cold --at vdd=1.08,1.32 --at vddl=0.7 \
+        --samples 0 -j 3 --out build/shifter/q2h/nominal
+    signoff sim signoff/study.toml pulse -D variant=q2h --corner ss_cold --at vddl=0.7 --samples 40 -j 3 \
+        --out build/shifter/q2h/locked
+    build/venv/bin/python benches/study/nodes.py --jobs 3 --latch Q --out build/shifter/q2h/nominal/nodes \
+        build/shifter/q2h/nominal/spec/pulse/{ss_cold,ss,sf_cold}_vdd_1.*_vddl_0.7
+    awk '/^\.subckt wake_lsb /,/^\.ends/' build/netlist/study/q2.spice > build/shifter/q2/wake_lsb.spice
+    build/venv/bin/python benches/ls_sizing.py --group power --cell wake_lsb --netlist build/shifter/q2/wake_lsb.spice \
+        --out build/shifter/q2/power --jobs 3
+    build/venv/bin/python benches/ls_sizing.py --group power --cell wake_lsb --netlist build/netlist/wake_lsb.spice \
+        --out build/shifter/b48/power --jobs 3
+    build/venv/bin/python benches/ls_sizing.py --group ramp --cell wake_lsb --netlist build/shifter/q2/wake_lsb.spice \
+        --out build/shifter/q2/ramp --jobs 3
+    build/venv/bin/python benches/vddl_loss.py --netlist build/netlist/study/q2.spice --seeds 40 \
+        --out build/shifter/q2/vddl_loss --jobs 3
+
+13.12 Layout and re-centring
+----------------------------
+
+The block is drawn by ``layout/block.py`` from the floorplan in
+``layout/wake_drv.py`` (section 11). Section 11 describes the layout of
+commit 5199417, whose shifter was b48; this section gives the layout of the
+kept shifter. Its picture is ``doc/wake_drv_layout.png``, written by
+``make picture`` (``layout/picture.py``) from ``build/gds/wake_drv.gds``.
+
+Three changes were needed to place q2 within the stretch row's 400 um2.
+
+* MNBD is drawn in five fingers of 0.8 um instead of four of 1.0 um, the
+  same 4.0 um. With an odd finger count its two ends lie on different nets
+  (YV and YB), so MNBV, MNBD and MNLB share one diffusion, and YV and YB
+  stay on it without a track. With four fingers both ends of MNBD lie on YV,
+  and MNBV needed a stack and a track of its own. On the schematic, with
+  MPS2 still at 0.75 um, the nominal worst width became 50.3 ps against
+  46.0 ps for the study variant (sf_cold, 1.08/0.7 V), the worst delay
+  0.898 ns against 0.888 ns and the energy 1.450 pJ against 1.447 pJ
+  (``signoff sim signoff/wake_drv.toml pulse idle --schematic --samples
+  0``).
+* MPSR shares the DS strip of MPS1, and MNO shares the VSS strip of MNQD, so
+  the PMOS stack is MPS2, MPS1, MPSR and the NMOS stack MNLQ, MNQD, MNO.
+* The track assignment of the generator now also tries the nets of each
+  level in other orders (right edge first, and 200 draws with seed 1) and
+  keeps the order that gives the lowest PMOS row; the left edge rule wins a
+  tie (``assign_tracks`` in ``layout/block.py``, with tests in
+  ``tests/test_block.py``). With the left edge rule alone, the driver's S2
+  track was forced to level 6 over MP3, and the block was 34.52 by 11.78 um
+  (407 um2). The orders of the stacks in both rows were chosen by trial
+  runs of the generator, kept outside the project.
+
+The block is 34.52 by 11.43 um, 394.56 um2, against 33.07 by 11.43 um
+(377.99 um2) for b48. The following table gives the wiring capacitance of
+the shifter and driver nets, from ``build/venv/bin/python
+benches/shifter_nets.py build/pex/wake_drv.spice --nets NETS`` on the
+extraction of ``make extract`` at commit f7dfd99 (section 11.7 explains the
+columns). The b48 figures are those of section 11.7, where the latch node
+that q2 calls Q was the shifter output LS.
+
+=====  ===================================  ===========  ===========  ===========  ===========
+Net    Function in q2                       b48 total    q2 ground    q2 coupling  q2 total
+                                            (fF)         (fF)         (fF)         (fF)
+=====  ===================================  ===========  ===========  ===========  ===========
+1_INB  input inverter output (VDDL)         10.148       1.025        7.456        8.481
+1_DS   set mirror gate                      6.198        0.400        2.332        2.732
+1_DR   reset mirror gate                    5.705        0.403        1.656        2.059
+1_Q    latch node Q (set mirror output)     15.694       1.227        7.037        8.264
+1_QB   latch node QB                        13.793       2.485        8.017        10.502
+LS     shifter output (MPO, MNO)            --           0.718        2.857        3.575
+1_XS   between MNS and MNSC                 2.402        0.165        0.376        0.541
+1_XR   between MNR and MNRC                 2.253        0.168        0.365        0.533
+1_YQ   between MNLQ and MNQD                2.413        0.058        0.064        0.122
+1_YB   between MNLB and MNBD                2.424        0.116        0.670        0.786
+1_YV   between MNBD and MNBV                --           0.393        0.740        1.133
+2_S1   driver stage 1 output                4.309        0.605        2.149        2.754
+2_S2   driver stage 2 output                6.294        1.521        2.997        4.517
+2_S3   driver final stage input             13.086       3.533        5.765        9.298
+=====  ===================================  ===========  ===========  ===========  ===========
+
+Q carries 8.26 fF, about twice the 4 fF that the review of q2 gave as its
+budget (design review, section 7, Q1). Its track runs 10 um from MNRC to
+MPLB, because Q joins four gates and four drains spread over both rows.
+The hand estimate of ``build/venv/bin/python -m witrail.handcap --gds
+build/gds/wake_drv.gds --cell wake_drv --net 1_Q --extracted
+build/pex/wake_drv.spice`` is 5.65 fF (Metal2 1.59 fF, Metal3 2.38 fF), a
+ratio of 1.46 against the extraction, inside the check's band of 0.67 to
+1.5.
+
+On the first extraction, with MPS2 at 0.75 um, every nominal point gave a
+shorter output than input: the signed width error was -165 ps at sf_cold,
+-102 ps at ss_cold, -64 ps at tt and -6 ps at fs_cold (VDDH 1.08 V, VDDL
+0.7 V; ``signoff sim signoff/wake_drv.toml pulse --corner
+sf_cold,ss_cold,fs_cold,tt --at vdd=1.08 --at vddl=0.7 --samples 0``). The
+rising edge of OUT waits for Q, and Q's wiring slows it, as the review
+predicted at 13 to 14 ps per fF. Over the locked seeds the worst was
+240.1 ps (sf_cold, 1.08 V, seed 14; mean plus four sigma 271.0 ps). MPS2,
+which charges Q, was then widened in copies of the 90 nominal extracted runs
+(the device's w changed in the extracted netlist, its wiring kept). The
+worst magnitude over the 60 points with VDDL 0.7 and 1.2 V was 165.1 ps at
+0.75 um, 116.5 ps at 1.0 um and 95.5 ps at 1.2 um, where the most positive
+error is +85.9 ps (fs_cold, 1.08 V) and the most negative -95.5 ps (sf_cold,
+1.08 V). MPS2 is 1.2 um in ``xschem/wake_lsb.sch``. On the schematic the
+worst nominal width became 70.5 ps (fs_cold, 1.08/0.7 V), and every row of
+``signoff sim signoff/wake_drv.toml pulse idle --schematic --samples 0``
+held, except the stretch rows edge and conversion_low, which missed before
+as well.
+
+The spread between fs_cold and sf_cold, about 180 ps of signed error, is
+left: the rising edge passes the QB pull-down (three NMOS in series) and
+the falling edge the PMOS MPR2, so slow NMOS with fast PMOS shortens the
+output and the opposite corner lengthens it. Re-centring MPS2 only places
+that spread about zero.
