@@ -494,12 +494,14 @@ def function_section(limits):
         f"{load}. OUT is non-inverting, so the LNA conducts while IN is high. Each pulse lasts {width}, "
         "pulses arrive 10 ns apart or more, and IN idles low between them.", 78) + [""] + textwrap.wrap(
         "An inverter in the VDDL domain makes the complement of IN. The level shifter is the set/reset "
-        "current-mirror shifter (candidate B). IN fires the set half and its complement the reset half, "
-        "each a self-cutting current mirror that charges one node of a small VDDH latch, so neither "
-        "input state draws static current. The latch is skewed to power up reset, and a detector in the "
-        "VDDH domain holds it reset while VDDL is absent, so OUT returns low when VDDL is lost. A "
-        "tapered inverter chain in the VDDH domain drives OUT. The circuit and its sizing are described "
-        "in the wake_drv design notes, sections 4, 5 and 6.", 78) + [""]
+        "current-mirror shifter (candidate B, variant q2). IN fires the set half and its complement the "
+        "reset half, each a self-cutting current mirror that charges one node of a small VDDH latch, so "
+        "neither input state draws static current, and the shifter's output is taken from the latch "
+        "through an inverter. The latch is skewed to power up reset, and a detector in the VDDH domain "
+        "holds it reset and breaks its set path while VDDL is absent, so OUT stays low whatever level IN "
+        "is held at and returns low when VDDL is lost. A tapered inverter chain in the VDDH domain "
+        "drives OUT. The circuit and its sizing are described in the wake_drv design notes, sections 4, "
+        "5, 6 and 13.", 78) + [""]
 
 
 def ports_section(limits):
@@ -553,8 +555,9 @@ def conditions_section(limits):
                 "the design requires (``make power-states`` over 40 seeds on the extracted netlist of "
                 "the first layout, wake_drv design notes, section 9). The first pulse after power-up converts at every "
                 "point run, and its width error reaches 395 ps at ss_cold. After a loss of VDDL while "
-                "IN is high, OUT can stay high for up to about 1.7 ms before it is released "
-                "(``make vddl-loss``, section 6.3, on the schematic).",
+                "IN is high, OUT can stay high for up to about 1.8 ms before it is released "
+                "(``make vddl-loss`` on the schematic of the kept block, 1.80 ms at ss_cold, VDDH 1.08 V, "
+                "seed 38).",
                 78, break_on_hyphens=False) + [""])
 
 
@@ -651,8 +654,8 @@ def waveform_section(waveform):
     lines += textwrap.wrap(
         f"The following figure shows IN and OUT of the pulse testbench at {PULSE_CORNER}, "
         f"VDDH {number(waveform.vddh)} V and VDDL {number(waveform.vddl)} V, from the run folder "
-        f"{waveform.folder} of the same run. The first pulse conditions the shifter and the second is "
-        "measured.", 78) + [""]
+        f"{waveform.folder} of the same run. Sign-off judges the worse of the two pulses; the "
+        "measurement below is of the second.", 78) + [""]
     lines += [f".. image:: {PULSE_PLOT}",
               f"   :alt: IN and OUT against time at {PULSE_CORNER}", ""]
     lines += textwrap.wrap(
