@@ -3102,3 +3102,140 @@ left: the rising edge passes the QB pull-down (three NMOS in series) and
 the falling edge the PMOS MPR2, so slow NMOS with fast PMOS shortens the
 output and the opposite corner lengthens it. Re-centring MPS2 only places
 that spread about zero.
+
+13.13 Fresh-seed score
+----------------------
+
+``make mc`` runs the pulse bench on 200 mismatch samples that are not the
+locked ones (seed 1212, samples 12120001 to 12120200, each deck seeded with
+its sample number) at tt, ss_cold, fs_cold and sf_cold, VDDH 1.08 and
+1.32 V, VDDL 0.7 V, on the extracted netlist, and ``benches/width_stats.py``
+prints the mean, the sample sigma (n - 1), the mean plus four sigma and the
+worst width error of each point. The design target is a mean plus four
+sigma of at most 300 ps at every point, with every sample converting; the
+score never gates CI. A point that misses it is printed as a
+``witrail:miss:`` row.
+
+The score was run twice: on the extracted b48 block of commit 5199417 with
+the two-pulse bench of this issue (its extracted netlist and GDS copied into
+a checkout of the issue branch, ``make mc MC_CORNERS=tt,ss_cold,fs_cold
+SIM_JOBS=4``), and on the kept block at commit f7dfd99 (``make mc
+SIM_JOBS=4``). The figures are listed in the following table, with the
+number of samples over 300 ps after each. Every sample converted in both
+runs.
+
+=======  ====  =====================================  =====================================
+Corner   VDDH  b48: mean / sigma / mean+4s / worst    q2: mean / sigma / mean+4s / worst
+         (V)   (ps), over 300 ps                     (ps), over 300 ps
+=======  ====  =====================================  =====================================
+tt       1.08  115.0 / 32.2 / 244.1 / 219.8, 0        18.1 / 13.1 / 70.4 / 60.0, 0
+tt       1.32  147.3 / 33.0 / 279.2 / 238.8, 0        12.3 / 8.2 / 45.3 / 42.6, 0
+ss_cold  1.08  131.4 / 64.4 / 388.9 / 380.5, 3        33.9 / 23.3 / 127.2 / 126.2, 0
+ss_cold  1.32  78.6 / 41.7 / 245.4 / 275.1, 0         31.4 / 21.2 / 116.1 / 117.7, 0
+fs_cold  1.08  183.1 / 34.4 / 320.8 / 294.6, 0        85.8 / 19.4 / 163.6 / 136.9, 0
+fs_cold  1.32  243.0 / 35.5 / 384.9 / 339.2, 13       59.4 / 14.7 / 118.3 / 95.0, 0
+sf_cold  1.08  not run                                93.0 / 28.3 / 206.1 / 183.6, 0
+sf_cold  1.32  not run                                84.2 / 24.7 / 183.1 / 159.8, 0
+=======  ====  =====================================  =====================================
+
+Before the change three points missed the target (ss_cold at 1.08 V with
+388.9 ps, fs_cold at 1.08 V with 320.8 ps and at 1.32 V with 384.9 ps), and
+16 samples were over 300 ps (worst 380.5 ps, ss_cold, 1.08 V, sample
+12120072). After it every point meets the target, the largest mean plus
+four sigma is 206.1 ps (sf_cold, 1.08 V) and the worst sample 183.6 ps
+(sample 12120186). The sigma fell by a factor of 1.8 to 4.0 at every point.
+
+13.14 Width against pulse length
+--------------------------------
+
+``make width-sweep SIM_JOBS=4`` ran both pulses of the pulse bench at input
+widths of 1, 1.5, 2, 2.5, 3, 3.5 and 5 ns at all 15 corners, VDDH 1.08 and
+1.32 V and VDDL 0.7 and 1.2 V, on the extracted netlist of commit f7dfd99,
+420 runs in all. The targets are conversion of every pulse from 1 ns and a
+width error of at most 300 ps from 1.5 to 3.5 ns. Every pulse met them. The
+worst width error at each input width is listed in the following table.
+
+==========  ========================  ========================
+Width (ns)  First pulse (ps)          Second pulse (ps)
+==========  ========================  ========================
+1.0         96.26, sf_cold 1.08/0.7   85.90, sf_cold 1.08/0.7
+1.5         94.06, sf_cold 1.08/0.7   83.71, sf_cold 1.08/0.7
+2.0         93.96, sf_cold 1.08/0.7   83.57, sf_cold 1.08/0.7
+2.5         93.89, sf_cold 1.08/0.7   83.47, sf_cold 1.08/0.7
+3.0         93.84, sf_cold 1.08/0.7   83.40, sf_cold 1.08/0.7
+3.5         93.80, sf_cold 1.08/0.7   83.32, sf_cold 1.08/0.7
+5.0         93.70, sf_cold 1.08/0.7   83.13, sf_cold 1.08/0.7
+==========  ========================  ========================
+
+The error changes by at most 2.8 ps between 1 and 5 ns, so the falling edge
+no longer depends on the input width (design review, T10). For the b48
+block, finding T10 records 392 ps at 3.5 ns (fs_cold, VDDL 0.7 V) and
+finding T9 a lost 1 ns pulse; this sweep was not run on b48's extracted
+netlist.
+
+13.15 Sign-off before and after
+-------------------------------
+
+The following table gives the worst figure of every row of
+``signoff run signoff/wake_drv.toml`` on the extracted netlist, before the
+change (commit 5199417, shifter b48, whose pulse bench judged the second
+pulse only) and after it (commit f7dfd99, shifter q2, both pulses judged).
+The after run passed every check except the faults check, whose
+halved pull-down entry stands in ``signoff/pending`` (design review, section
+7, Q2); its spec check took 1074 s and its faults check 719 s on eight
+cores.
+
+================  ==========  ===============  ===============  ===========================
+Row               Limit       b48, 5199417     q2, f7dfd99      Margin after, where
+================  ==========  ===============  ===============  ===========================
+conversion        1           1                1                every point converts
+conversion_mc     1           1                1                480 of 480 samples
+idle              20 nA       6.36 nA          7.29 nA          64 %, tt 1.32/1.2 V
+idle_hot          400 nA      245.2 nA         284.2 nA         29 %, ff_hot 1.32/1.2 V
+delay             3 ns        1.259 ns         1.392 ns         54 %, ss_cold 1.08/0.7 V
+width             300 ps      251.6 ps         94.0 ps          69 %, sf_cold 1.08/0.7 V
+width_mc          300 ps      299.95 ps        126.5 ps         58 %, fs_cold 1.08/0.7 V, 18
+energy            2 pJ        1.709 pJ         1.701 pJ         15 %, tt 1.32/1.2 V
+delay_agree       2 ps        0.0050 ps        0.0050 ps        sf_hot 1.08/1.2 V
+width_agree       2 ps        0.0091 ps        0.0096 ps        tt_hot 1.08/0.7 V
+after_pulse       0.1 VDDH    5.3e-6 VDDH      5.3e-6 VDDH      ff_hot 1.08/1.2 V
+width_mc_sf       300 ps      --               158.0 ps         47 %, sf_cold 1.08/0.7 V, 14
+conversion_mc_sf  1           --               1                80 of 80 samples
+ir_drop           20 mV       17.32 mV         17.25 mV         14 %, ff_cold 1.32/0.7 V
+area (stretch)    400 um2     377.99 um2       394.56 um2       1.4 %
+edge (stretch)    100 ps      156.84 ps        155.53 ps        missed, ss_hot 1.08/0.7 V
+conversion_low    1           0                0                missed at 14 of 30 points
+(stretch)
+================  ==========  ===============  ===============  ===========================
+
+The locked width_mc points on the same seeds 1 to 40 are listed in the
+following table as the worst width error at each corner, over both VDDH and
+both VDDL (``benches/width_stats.py build/signoff/wake_drv/spec/values.csv``
+after each run).
+
+=========  ====================  ====================
+Corner     b48, 5199417 (ps)     q2, f7dfd99 (ps)
+=========  ====================  ====================
+tt         198.24                56.16
+ss_cold    261.27                83.99
+fs_cold    299.95                126.53
+sf_cold    not drawn             157.98
+=========  ====================  ====================
+
+The delay grew by 0.13 ns at ss_cold, where the rising edge now passes Q,
+QB and the output inverter of the shifter. idle_hot grew by 39 nA; the
+review of q2 traced 24 nA of it (VDDH current with IN low at ff_hot, on the
+schematic) to the added devices. The block grew by 16.6 um2 for the three
+added devices.
+
+One extracted pulse run of the kept block took 14.05 s of CPU on one core
+(ss_cold, VDDH 1.08 V, VDDL 0.7 V, nominal, the run deck of the f7dfd99
+sign-off run repeated by hand with ngspice; 13.47 s with MPS2 at 0.75 um),
+against the 4.1 s that architecture section 13 plans. The sign-off of
+wake_drv therefore takes about 30 minutes and 240 core-minutes on eight
+cores, against the 10 minutes and 60 core-minutes of its row there. A
+coarser output step of the transient (50 ps instead of 20 ps, which also
+sets ngspice's largest internal step) cut the run to 7.68 s but moved the
+edge by 7.7 ps and the delay by 2.5 ps, and 100 ps cut it to 5.38 s and
+moved the edge by 61 ps, so the bench keeps its step. The miss is listed as
+``witrail:miss:ci_budget_wake_drv``.
