@@ -556,8 +556,8 @@ def conditions_section(limits):
                 "the first layout, wake_drv design notes, section 9). The first pulse after power-up converts at every "
                 "point run, and its width error reaches 395 ps at ss_cold. After a loss of VDDL while "
                 "IN is high, OUT can stay high for up to about 1.8 ms before it is released "
-                "(``make vddl-loss`` on the schematic of the kept block, 1.80 ms at ss_cold, VDDH 1.08 V, "
-                "seed 38).",
+                "(``make vddl-loss`` on the schematic of the kept block, 1.80 ms at ss_cold with the lower "
+                "VDDH, seed 38).",
                 78, break_on_hyphens=False) + [""])
 
 

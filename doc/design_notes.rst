@@ -3223,7 +3223,10 @@ sf_cold    not drawn             157.98
 =========  ====================  ====================
 
 The delay grew by 0.13 ns at ss_cold, where the rising edge now passes Q,
-QB and the output inverter of the shifter. idle_hot grew by 39 nA; the
+QB and the output inverter of the shifter. The extracted edge of 155.53 ps
+(ss_hot, 1.08/0.7 V) is 14.2 % above the schematic's 136.18 ps at the same
+point (``signoff sim signoff/wake_drv.toml pulse idle --schematic --samples
+0`` at f7dfd99). idle_hot grew by 39 nA; the
 review of q2 traced 24 nA of it (VDDH current with IN low at ff_hot, on the
 schematic) to the added devices. The block grew by 16.6 um2 for the three
 added devices.
