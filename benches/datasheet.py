@@ -549,12 +549,12 @@ def conditions_section(limits):
                 f"{corner_text} VDDL may lie above VDDH within these ranges. OUT is loaded by the "
                 "capacitor alone, and the supplies are ideal sources outside the block.", 78) + [""]
             + textwrap.wrap(
-                "Power sequencing is not covered by sign-off. While VDDH ramps up over 10 us, in "
-                "either order of the supplies, OUT stays below 0.12 V but reaches 0.22 VDDH at tt and "
-                "0.18 VDDH at ss_cold before the shifter's latch resolves, against the 0.1 VDDH that "
-                "the design requires (``make power-states`` over 40 seeds on the extracted netlist of "
-                "the first layout, wake_drv design notes, section 9). The first pulse after power-up converts at every "
-                "point run, and its width error reaches 395 ps at ss_cold. After a loss of VDDL while "
+                "Power sequencing is not covered by sign-off. While VDDH ramps up over 10 us with "
+                "VDDL off, OUT stays near or below 0.1 V but reaches 0.31 VDDH at tt and 0.17 VDDH at "
+                "ss_cold before the shifter's latch resolves, against the 0.1 VDDH that the design "
+                "requires (``make power-states`` on the extracted netlist, stopped after 285 of 492 "
+                "runs, wake_drv design notes, section 13.16). The first pulse after power-up converted "
+                "in every run made, with a width error of at most 78 ps. After a loss of VDDL while "
                 "IN is high, OUT can stay high for up to about 1.8 ms before it is released "
                 "(``make vddl-loss`` on the schematic of the kept block, 1.80 ms at ss_cold with the lower "
                 "VDDH, seed 38).",

@@ -3242,3 +3242,32 @@ sets ngspice's largest internal step) cut the run to 7.68 s but moved the
 edge by 7.7 ps and the delay by 2.5 ps, and 100 ps cut it to 5.38 s and
 moved the edge by 61 ps, so the bench keeps its step. The miss is listed as
 ``witrail:miss:ci_budget_wake_drv``.
+
+13.16 Power states of the kept block
+------------------------------------
+
+``make power-states POWER_STATES_JOBS=8`` was started on the extracted
+netlist of commit f7dfd99 and stopped after 285 of its 492 runs, to leave
+the machine to CI within the session's time. The runs made cover tt,
+ss_cold and ff_hot with VDDH brought up first (vddl_first 0), the nominal
+run and seeds up to 40; the order with VDDL first was not reached. The
+figures below are the worst over those 285 runs, read from their run logs;
+they are not the complete table of section 9.4.
+
+====================  ========  ========  ========  ============
+Figure                tt        ss_cold   ff_hot    Limit
+====================  ========  ========  ========  ============
+off_ratio             0.3078    0.1726    0.0135    0.1 max
+off_max_v (V)         0.1033    0.1042    0.0573    none
+first_converted       1         1         1         1 min
+first_width_error_ps  52.9      77.4      9.6       300 max
+====================  ========  ========  ========  ============
+
+The first pulse after power-up, which reached 394.7 ps on the b48 block,
+stays within 77.4 ps here (ss_cold, VDDH 1.32 V, VDDL 0.7 V, seed 14), so
+the flip of q2 also holds after a long idle. OUT during the VDDH ramp got
+worse at tt (0.3078 VDDH at VDDH 1.08 V, VDDL 0.7 V, seed 40, against
+0.2157 for b48), while the largest OUT stays near 0.1 V. The review of q2
+traced this state to the driver chain (design review, section 7, Q4), and
+it stays listed as ``witrail:miss:power_up_vddl_off``; the row
+``witrail:miss:first_pulse_width`` stays until the run is complete.
