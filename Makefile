@@ -44,7 +44,8 @@ $(GDS)/wake_ls.gds: layout/wake_ls.py $(wildcard witrail/*.py) | $(VENV)
 $(GDS)/wake_drv.gds: layout/block.py layout/wake_drv.py $(NETLIST_DIR)/wake_drv.spice $(wildcard witrail/*.py) | $(VENV)
 	$(PY) layout/block.py wake_drv --netlist $(NETLIST_DIR)/wake_drv.spice -o $@
 
-# The committed picture of the layout; run by hand when the layout changes.
+# The committed picture of the layout; not part of make wake_drv, so make
+# picture writes it again when the layout changes.
 picture: doc/wake_drv_layout.png
 
 doc/wake_drv_layout.png: layout/picture.py $(GDS)/wake_drv.gds | $(VENV)

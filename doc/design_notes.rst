@@ -3233,7 +3233,7 @@ added devices.
 
 One extracted pulse run of the kept block took 14.05 s of CPU on one core
 (ss_cold, VDDH 1.08 V, VDDL 0.7 V, nominal, the run deck of the f7dfd99
-sign-off run repeated by hand with ngspice; 13.47 s with MPS2 at 0.75 um),
+sign-off run repeated with ngspice alone; 13.47 s with MPS2 at 0.75 um),
 against the 4.1 s that architecture section 13 plans. The sign-off of
 wake_drv therefore takes about 30 minutes and 240 core-minutes on eight
 cores, against the 10 minutes and 60 core-minutes of its row there. A

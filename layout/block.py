@@ -546,9 +546,8 @@ def assign_tracks(tech, risers, apart=(), cost=None):
     overlap.
 
     With a cost (tracks, spans -> number), the nets of each level are also
-    tried in TRACK_ORDERS other orders: right edge first, nets over the
-    tallest places first, and draws with fixed seeds. The cheapest result
-    is kept, and the left edge rule wins a tie.
+    tried in right edge order and in TRACK_ORDERS draws with a fixed seed.
+    The cheapest result is kept, and the left edge rule wins a tie.
     """
     unit = tech.units
     pitch = unit(PITCH)

@@ -15,8 +15,8 @@ from conftest import CASES  # noqa: E402
 from values import Point, StudyError  # noqa: E402
 from width_sweep import Run, misses, read_width, summary  # noqa: E402
 
-# The run logs are schematic runs at VDDH 1.08 V and VDDL 0.7 V. lost_1n.log
-# is a 0.52 ns run at ss_cold whose first pulse is lost, with its IN crossings
+# The measure lines come from schematic runs at VDDH 1.08 V and VDDL 0.7 V.
+# lost_1n.meas is a 0.52 ns run at ss_cold whose first pulse is lost, with its IN crossings
 # moved to those of a 1 ns pulse.
 SWEEP_CASES = CASES / "width_sweep"
 TT          = Point("tt", 1.08, 0.7)
@@ -68,8 +68,8 @@ def main(out, widths, *extra):
 
 @pytest.mark.parametrize("second, missed", [("299.99", False), ("300.01", True)])
 def test_width_error_at_2_5_ns_just_past_the_limit(tmp_path, capsys, second, missed):
-    sweep(tmp_path, "2.5n", {TT: ("converted_2.5n.log", "120.5", second),
-                             SS_COLD: ("converted_2.5n.log", "80.0", "95.0")})
+    sweep(tmp_path, "2.5n", {TT: ("converted_2.5n.meas", "120.5", second),
+                             SS_COLD: ("converted_2.5n.meas", "80.0", "95.0")})
     runs = read(tmp_path, 2.5)
     assert runs[0].error_ps == {"first": 120.5, "second": float(second)}
     found = misses(runs, LIMIT)
@@ -80,8 +80,8 @@ def test_width_error_at_2_5_ns_just_past_the_limit(tmp_path, capsys, second, mis
 
 
 def test_320_ps_at_5_ns_is_outside_the_width_range(tmp_path):
-    sweep(tmp_path, "5n", {TT: ("converted_5n.log", "320.0", "319.0"),
-                           SS_COLD: ("converted_5n.log", "318.0", "320.0")})
+    sweep(tmp_path, "5n", {TT: ("converted_5n.meas", "320.0", "319.0"),
+                           SS_COLD: ("converted_5n.meas", "318.0", "320.0")})
     assert misses(read(tmp_path, 5.0), LIMIT) == []
     assert main(tmp_path, "5") == 0
 
@@ -93,7 +93,7 @@ def test_width_range_holds_both_ends(width, missed):
 
 
 def test_first_pulse_lost_at_1_ns_fails(tmp_path, capsys):
-    sweep(tmp_path, "1n", {TT: ("converted_1n.log", None, None), SS_COLD: ("lost_1n.log", None, None)})
+    sweep(tmp_path, "1n", {TT: ("converted_1n.meas", None, None), SS_COLD: ("lost_1n.meas", None, None)})
     runs = read(tmp_path, 1.0)
     assert runs[1].converted == {"first": False, "second": True}
     assert runs[1].error_ps == {"first": None, "second": None}
@@ -109,7 +109,7 @@ def test_first_pulse_lost_at_1_ns_fails(tmp_path, capsys):
     (("120.25", "250.5"), ("250.5", "120.25"), ("ss_cold 1.08/0.7", "tt 1.08/0.7")),
 ])
 def test_worst_of_each_pulse_in_either_order(tmp_path, tt, ss_cold, where):
-    sweep(tmp_path, "2.5n", {TT: ("converted_2.5n.log", *tt), SS_COLD: ("converted_2.5n.log", *ss_cold)})
+    sweep(tmp_path, "2.5n", {TT: ("converted_2.5n.meas", *tt), SS_COLD: ("converted_2.5n.meas", *ss_cold)})
     found = summary(read(tmp_path, 2.5), 2.5)
     assert (found[3], found[4], found[6], found[7]) == ("250.50", where[0], "250.50", where[1])
 
@@ -136,14 +136,14 @@ def test_missing_values_file_fails(tmp_path, capsys):
 def test_garbled_or_incomplete_values_fail(tmp_path, old, new, message):
     text = (SWEEP_CASES / "values_2.5n.csv").read_text()
     assert old in text
-    runs = {TT: ("converted_2.5n.log", None, None), SS_COLD: ("converted_2.5n.log", None, None)}
+    runs = {TT: ("converted_2.5n.meas", None, None), SS_COLD: ("converted_2.5n.meas", None, None)}
     sweep(tmp_path, "2.5n", runs, text.replace(old, new))
     with pytest.raises(StudyError, match=message):
         read(tmp_path, 2.5)
 
 
 def test_unasked_point_fails(tmp_path):
-    sweep(tmp_path, "2.5n", {TT: ("converted_2.5n.log", None, None), SS_COLD: ("converted_2.5n.log", None, None)})
+    sweep(tmp_path, "2.5n", {TT: ("converted_2.5n.meas", None, None), SS_COLD: ("converted_2.5n.meas", None, None)})
     with pytest.raises(StudyError, match="unasked points ss_cold"):
         read(tmp_path, 2.5, corners=("tt",))
 
@@ -157,11 +157,11 @@ def test_unasked_point_fails(tmp_path):
     ("width_first_ps = 2.2610000000e+00", "width_first_ps = -2.261", "not a width error magnitude"),
 ])
 def test_garbled_run_log_fails(tmp_path, old, new, message):
-    text = (SWEEP_CASES / "converted_2.5n.log").read_text()
+    text = (SWEEP_CASES / "converted_2.5n.meas").read_text()
     assert old in text
     (tmp_path / "spoiled.log").write_text(text.replace(old, new))
-    spoiled = sweep(tmp_path / "out", "2.5n", {TT: ("converted_2.5n.log", None, None),
-                                               SS_COLD: ("converted_2.5n.log", None, None)})
+    spoiled = sweep(tmp_path / "out", "2.5n", {TT: ("converted_2.5n.meas", None, None),
+                                               SS_COLD: ("converted_2.5n.meas", None, None)})
     log = spoiled / "width_2.5n" / "spec" / "pulse" / "ss_cold_vdd_1.08_vddl_0.7_width_2.5n" / "run.log"
     log.write_text((tmp_path / "spoiled.log").read_text())
     with pytest.raises(StudyError, match=message):
@@ -169,7 +169,7 @@ def test_garbled_run_log_fails(tmp_path, old, new, message):
 
 
 def test_missing_run_log_fails(tmp_path):
-    sweep(tmp_path, "2.5n", {TT: ("converted_2.5n.log", None, None)})
+    sweep(tmp_path, "2.5n", {TT: ("converted_2.5n.meas", None, None)})
     with pytest.raises(StudyError, match="cannot read the deck's log"):
         read(tmp_path, 2.5)
 
