@@ -90,7 +90,8 @@ def table(headers, rows, widths):
     """reStructuredText simple table; each cell wraps at its column's width."""
     cells = []
     for row in rows:
-        wrapped = [textwrap.wrap(str(cell), width) or [""] for cell, width in zip(row, widths)]
+        wrapped = [textwrap.wrap(str(cell), width, break_on_hyphens=False) or [""]
+                   for cell, width in zip(row, widths)]
         if not wrapped[0][0]:
             raise DatasheetError(f"table row {row} has an empty first cell")
         height = max(len(lines) for lines in wrapped)
@@ -507,7 +508,10 @@ def function_section(limits):
 def ports_section(limits):
     vddl, vddh = limits.span("vddl"), limits.span("vdd")
     load = quantity(limits.param("cload"), "F")
-    rows = [("IN", "input", "VDDL", "gating pulse, active high"),
+    # IN drives the gates of MPI, MNI, MNS and MNBD in the schematic of wake_lsb:
+    # 6.0 + 1.5 + 3.0 + 4.0 um of total width, each at the least length.
+    rows = [("IN", "input", "VDDL", "gating pulse, active high, loaded by 14.5 um of thin-oxide gate "
+             "(0.13 um long, MPI, MNI, MNS and MNBD) and its wiring"),
             ("OUT", "output", "VDDH", f"LNA switch gate, {load}, high while IN is high"),
             ("VDDL", "supply", "", f"{number(vddl[0])} to {number(vddl[1])} V, always on"),
             ("VDDH", "supply", "", f"{number(vddh[0])} to {number(vddh[1])} V"),
@@ -522,6 +526,7 @@ def conditions_section(limits):
     corners = limits.corners
     vddh, vddl = limits.span("vdd"), limits.span("vddl")
     temps = sorted({corner["temp"] for corner in corners})
+    edge = quantity(limits.param("tin"), "s")
     typical = [corner for corner in corners if corner["process"] == "tt" and corner["temp"] == 27]
     typical_vdd = number(typical[0]["vdd"]) if typical else ""
     typical_vddl = str(typical[0]["params"].get("vddl", "")) if typical else ""
@@ -547,17 +552,21 @@ def conditions_section(limits):
             + table(("Symbol", "Parameter", "Min", "Typ", "Max", "Unit"), rows, (6, 22, 6, 6, 6, 4))
             + textwrap.wrap(
                 f"{corner_text} VDDL may lie above VDDH within these ranges. OUT is loaded by the "
-                "capacitor alone, and the supplies are ideal sources outside the block.", 78) + [""]
+                "capacitor alone, and the supplies are ideal sources outside the block. The IN edge "
+                f"of {edge} is taken at the IN pin, into the load that section 2 gives for IN, so the "
+                "source in the VDDL domain must be sized to make that edge at the lowest VDDL, "
+                f"{number(vddl[0])} V, and at the slow cold corner.", 78) + [""]
             + textwrap.wrap(
                 "Power sequencing is not covered by sign-off. While VDDH ramps up over 10 us with "
                 "VDDL off, OUT stays near or below 0.1 V but reaches 0.31 VDDH at tt and 0.17 VDDH at "
                 "ss_cold before the shifter's latch resolves, against the 0.1 VDDH that the design "
                 "requires (``make power-states`` on the extracted netlist, stopped after 285 of 492 "
-                "runs, wake_drv design notes, section 13.16). The first pulse after power-up converted "
-                "in every run made, with a width error of at most 78 ps. After a loss of VDDL while "
-                "IN is high, OUT can stay high for up to about 1.8 ms before it is released "
-                "(``make vddl-loss`` on the schematic of the kept block, 1.80 ms at ss_cold with the lower "
-                "VDDH, seed 38).",
+                "runs, wake_drv design notes, section 13.16). In the runs made (tt, ss_cold and ff_hot, "
+                "VDDH brought up first) the first pulse after power-up converted, with a width error "
+                "of at most 78 ps. After a loss of VDDL while IN is high, OUT can stay high for "
+                "milliseconds before it is released. On the schematic the longest release was 1.80 ms "
+                "(``make vddl-loss``, ss_cold with the lower VDDH, seed 38). The extracted block "
+                "releases later, and ``make vddl-loss`` has not been run on it.",
                 78, break_on_hyphens=False) + [""])
 
 

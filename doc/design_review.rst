@@ -136,12 +136,14 @@ following table.
 +-----+--------------------------------------------+----------+--------------------------------------------+--------------------------------------------+
 | No. | Failing case                               | Severity | Fix, or reason for none                    | Covered by                                 |
 +=====+============================================+==========+============================================+============================================+
-| V1  | VDDL falling over 1 ms at ss_cold, VDDH    | medium   | None in the circuit, because a faster      | pending ``witrail:miss:vddl_loss_release`` |
-|     | 1.08 V. OUT stays above 0.1 VDDH for up to |          | release needs a pull-up that conducts      |                                            |
-|     | 1.36 ms after VDDL is below 1 mV (seeds 27,|          | while VDDL is present. The release time is |                                            |
-|     | 29 and 36). Architecture section 3.4 gives |          | listed as a miss, and the project's own    |                                            |
-|     | no time allowance.                         |          | check times it from the start of a 100 ns  |                                            |
-|     |                                            |          | fall only.                                 |                                            |
+| V1  | A loss of VDDL while IN is high, at        | medium   | None in the circuit, because a faster      | pending ``witrail:miss:vddl_loss_release`` |
+|     | ss_cold, VDDH 1.08 V. OUT can stay high    |          | release needs a pull-up that conducts      |                                            |
+|     | for milliseconds before it is released. On |          | while VDDL is present. The release time is |                                            |
+|     | the schematic the longest release was      |          | listed as a miss, and the project's own    |                                            |
+|     | 1.80 ms (``make vddl-loss``, seed 38), and |          | check times it from the start of a 100 ns  |                                            |
+|     | the extracted block releases later.        |          | fall only.                                 |                                            |
+|     | Architecture section 3.4 gives no time     |          |                                            |                                            |
+|     | allowance.                                 |          |                                            |                                            |
 +-----+--------------------------------------------+----------+--------------------------------------------+--------------------------------------------+
 | V2  | The pending rows idle and idle_hot quoted  | low      | The rows were renewed from the extracted   | ``signoff/pending``                        |
 |     | figures from before the reset (5.9 and     |          | sign-off run.                              |                                            |
