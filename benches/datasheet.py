@@ -39,6 +39,11 @@ CORNER_VDDL  = 0.7
 DELAY_FIGURE = "pulse.delay_ns"
 WIDTH_FIGURE = "pulse.width_error_ps"
 
+# Gates that IN drives in the schematic, total width and length in um
+IN_GATES     = ("MPI", "MNI", "MNS", "MNBD")
+IN_GATE_W_UM = 14.5
+IN_GATE_L_UM = 0.13
+
 SUPPLIES = {"vdd": "VDDH", "vddl": "VDDL"}
 PREFIXES = "fpnumk"
 STATUS   = {"pass": "met", "fail": "missed"}
@@ -508,10 +513,8 @@ def function_section(limits):
 def ports_section(limits):
     vddl, vddh = limits.span("vddl"), limits.span("vdd")
     load = quantity(limits.param("cload"), "F")
-    # IN drives the gates of MPI, MNI, MNS and MNBD in the schematic of wake_lsb:
-    # 6.0 + 1.5 + 3.0 + 4.0 um of total width, each at the least length.
-    rows = [("IN", "input", "VDDL", "gating pulse, active high, loaded by 14.5 um of thin-oxide gate "
-             "(0.13 um long, MPI, MNI, MNS and MNBD) and its wiring"),
+    gates = f"{number(IN_GATE_W_UM)} um of thin-oxide gate ({number(IN_GATE_L_UM)} um long, {listing(IN_GATES)})"
+    rows = [("IN", "input", "VDDL", f"gating pulse, active high, loaded by {gates} and its wiring"),
             ("OUT", "output", "VDDH", f"LNA switch gate, {load}, high while IN is high"),
             ("VDDL", "supply", "", f"{number(vddl[0])} to {number(vddl[1])} V, always on"),
             ("VDDH", "supply", "", f"{number(vddh[0])} to {number(vddh[1])} V"),

@@ -14,6 +14,7 @@ import numpy as np
 import pytest
 
 from conftest import CASES, ROOT
+from witrail.netlist import flatten
 
 CASE_DIR = CASES / "datasheet"
 LIMITS   = ROOT / "signoff" / "wake_drv.limits.toml"
@@ -123,6 +124,17 @@ def test_static_sheet_follows_the_limits(tmp_path):
     assert "400 fF" in sheet and "500 fF" not in sheet
     assert "at most 2.5" in sheet
     assert "1.1 to 1.3 V" in sheet and "1.08" not in sheet
+
+
+def test_in_load_matches_the_schematic_netlist():
+    netlist = ROOT / "build" / "netlist" / "wake_drv.spice"
+    if not netlist.is_file():
+        pytest.fail(f"{netlist} is missing, run 'make netlist' first")
+    _, devices = flatten(netlist.read_text(), "wake_drv")
+    gates = [device for device in devices if device.gate == "IN"]
+    assert sorted(device.name.rsplit("_", 1)[-1] for device in gates) == sorted(datasheet.IN_GATES)
+    assert sum(device.w for device in gates) == pytest.approx(datasheet.IN_GATE_W_UM)
+    assert {device.l for device in gates} == {datasheet.IN_GATE_L_UM}
 
 
 def test_corners_that_differ_fail(tmp_path, capsys):
